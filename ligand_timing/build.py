@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# build.py   Writes every GDS and SPICE view
+# ---------------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
+from . import netlist
+from .cells import GENERATORS
+
+
+def build_all(gds_dir, spice_dir, names=None):
+    gds_dir, spice_dir = Path(gds_dir), Path(spice_dir)
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    built = {}
+    for name, generator in GENERATORS.items():
+        if names and name not in names:
+            continue
+        cell = generator()
+        cell.write_gds(gds_dir / f"{name}.gds")
+        netlist.write(cell, spice_dir / f"{name}.spice")
+        built[name] = cell
+    return built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the GDS and SPICE views of every cell.")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--spice", default="netlist")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    for name in build_all(args.gds, args.spice, args.cells):
+        print(f"built {name}")
+
+
+if __name__ == "__main__":
+    main()
