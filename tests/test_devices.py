@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# test_devices.py   Device drawer parameters and netlist writer
+# ---------------------------------------------------------------------------
+import pytest
+
+from ligand_timing import netlist
+from ligand_timing.devices import check_mos, nfet, pfet
+from ligand_timing.layout import Cell
+from ligand_timing.tech import ParameterError, to_nm
+
+
+# ---------------------------------------------------------------------------
+# Refused parameters
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("kind", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_smallest_sizes_pass(kind):
+    assert check_mos(kind, 0.42, 0.35) == (420, 350)
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (0.415, 1.0, "under the 0.42 um minimum"),
+    (1.0, 0.345, "under the 0.35 um minimum"),
+    (0.422, 1.0, "off the 5 nm grid"),
+    (1.0, 1.0001, "off the 5 nm grid"),
+    ("wide", 1.0, "not a number"),
+])
+def test_bad_size_refused(w, l, message):
+    with pytest.raises(ParameterError, match=message):
+        check_mos("nfet_01v8_lvt", w, l)
+
+
+def test_finger_under_minimum_refused():
+    with pytest.raises(ParameterError, match="finger W = 0.4 um"):
+        check_mos("pfet_01v8_lvt", 0.8, 1.0, nf=2)
+
+
+def test_unknown_device_refused():
+    with pytest.raises(ParameterError, match="unknown device 'nfet_01v8'"):
+        check_mos("nfet_01v8", 1.0, 1.0)
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(ParameterError, match="unknown kit 'nokit'"):
+        check_mos("nfet_01v8_lvt", 1.0, 1.0, kit="nokit")
+
+
+def test_nothing_drawn_after_refusal():
+    cell = Cell("probe", ["d", "g", "s", "b"])
+    with pytest.raises(ParameterError):
+        nfet(cell, "M0", 0.3, 1.0, "d", "g", "s", "b")
+    assert cell.shapes == [] and cell.devices == []
+
+
+def test_grid():
+    assert to_nm(1.005) == 1005
+    with pytest.raises(ParameterError):
+        to_nm(1.0051)
+
+
+# ---------------------------------------------------------------------------
+# Fingers and netlist
+# ---------------------------------------------------------------------------
+def test_fingers_are_repeated_devices():
+    cell = Cell("probe", ["d", "g", "s", "b"])
+    pfet(cell, "M0", 2.0, 1.0, "d", "g", "s", "b", nf=2)
+    text = netlist.subckt(cell)
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert lines == ["XM0_0 d g s b sky130_fd_pr__pfet_01v8_lvt W=1 L=1",
+                     "XM0_1 d g s b sky130_fd_pr__pfet_01v8_lvt W=1 L=1"]
+    assert " m=" not in text.lower()
+
+
+def test_empty_schematic_refused():
+    with pytest.raises(ParameterError, match="no device"):
+        netlist.subckt(Cell("empty", ["a"]))
+
+
+def test_off_grid_shape_refused():
+    with pytest.raises(ParameterError, match="off the 5 nm grid"):
+        Cell("probe", []).rect("met1", 0, 0, 142, 300)

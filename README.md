@@ -1,0 +1,28 @@
+# ligand-timing
+
+ligand-timing is a Python library of gdstk layout generators for low-power
+time-domain cells on SKY130. Every cell generator draws its GDS and writes the
+SPICE subcircuit that the layout must match, from one list of devices. The
+first block is the offset-calibrated time-domain comparator of the reference
+paper: two voltage-controlled delay lines of nMOS- and pMOS-starved inverters,
+trimmed by inversion-mode pMOS varactors, and a binary phase detector, at
+1.0 V and a 52 kHz clock. The cells drawn so far are listed in
+`signoff/octd_comparator.toml`, and what is not built or not met yet is listed
+in `signoff/pending`.
+
+## Use
+
+On a fresh machine of the chip kind (Magic, Netgen, KLayout, ngspice and the
+sky130A kit under `$PDK_ROOT`):
+
+    make          # installs the Python dependencies, builds build/gds and netlist/
+    make test     # pytest, then signoff run signoff/octd_comparator.toml, then signoff/pending
+
+`make test` needs the machine's `signoff` command, which is the project's
+sign-off: it runs the kit's DRC, Magic extraction, netgen LVS and the benches
+on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The committed SPICE views in `netlist/` are refreshed by `make` (`make views`);
+`make test` builds into `build/` only, so that signoff's rebuilt check finds a
+generator change whose views were not committed.
