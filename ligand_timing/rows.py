@@ -85,23 +85,31 @@ def ring_tap_x(ring_inner):
     return ring_inner[0] - R["tap.width"] // 2
 
 
-def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd"):
-    """Builds the cell. tracks lists the channel's nets from bottom to top."""
+def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd", base=None):
+    """Builds the cell. tracks lists the channel's nets from bottom to top.
+
+    With no nMOS devices the cell holds the n-well row alone. base fixes the
+    height of the first track, so that cells placed side by side share tracks.
+    """
     if len(set(tracks)) != len(tracks):
         raise ParameterError(f"{name}: a net has two tracks")
     cell = Cell(name, list(ports))
 
     # nMOS row and its p-tap ring
-    ndevices = draw_row(cell, nmos, vss, flip=False)
-    cell.rect("lvtn", *grown(row_extent(ndevices), R["lvtn.enclose.gate"]))
-    nring = ptap_ring(cell, grown(row_extent(ndevices), RING_CLEARANCE), vss)
+    ndevices, nring, floor = [], None, 0
+    if nmos:
+        ndevices = draw_row(cell, nmos, vss, flip=False)
+        cell.rect("lvtn", *grown(row_extent(ndevices), R["lvtn.enclose.gate"]))
+        nring = ptap_ring(cell, grown(row_extent(ndevices), RING_CLEARANCE), vss)
+        floor = nring.outer[3]
 
     # channel
-    base = nring.outer[3] + CHANNEL_MARGIN
+    natural = floor + CHANNEL_MARGIN
+    if base is None:
+        base = natural
+    elif base < natural:
+        raise ParameterError(f"{name}: the first track at {base} nm runs into the nMOS row, {natural} nm at least")
     track_y = {net: base + index * TRACK_PITCH for index, net in enumerate(tracks)}
-    for net in {t.net for d in ndevices for t in d.terminals} | {vss, vdd}:
-        if net not in track_y:
-            raise ParameterError(f"{name}: net {net} has no track")
     ceiling = base + (len(tracks) - 1) * TRACK_PITCH + CHANNEL_MARGIN
 
     def up(net, x, y):
@@ -110,15 +118,19 @@ def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd"):
     def down(net, x, y):
         return Stub(net, x, track_y[net] - VIA_REACH, y)
 
+    def tracked(nets):
+        for net in nets:
+            if net not in track_y:
+                raise ParameterError(f"{name}: net {net} has no track")
+
+    tracked({t.net for d in ndevices for t in d.terminals} | {vdd} | ({vss} if nmos else set()))
     nstubs = [up(t.net, t.x, t.y) for d in ndevices for t in d.terminals]
-    nstubs.append(up(vss, ring_tap_x(nring.inner), nring.outer[3] - R["tap.width"] // 2))
+    if nring:
+        nstubs.append(up(vss, ring_tap_x(nring.inner), nring.outer[3] - R["tap.width"] // 2))
 
     # pMOS row, moved right until no strap comes near an nMOS strap
-    scratch = Cell(name, [])
-    trial = draw_row(scratch, pmos, vdd, flip=True)
-    for net in {t.net for d in trial for t in d.terminals}:
-        if net not in track_y:
-            raise ParameterError(f"{name}: net {net} has no track")
+    trial = draw_row(Cell(name, []), pmos, vdd, flip=True)
+    tracked({t.net for d in trial for t in d.terminals})
     trial_inner = grown(row_extent(trial), RING_CLEARANCE)
     lift = ceiling + R["nwell.enclose.ntap"] + R["tap.width"] - trial_inner[1]
     for step in range(SHIFT_LIMIT):
@@ -140,12 +152,13 @@ def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd"):
         cell.rect("met1", stub.x - STRAP_HALF, stub.y0, stub.x + STRAP_HALF, stub.y1, stub.net)
         y = track_y[stub.net]
         cell.rect("via", stub.x - half, y - half, stub.x + half, y + half)
-    nring.tap_off(cell, ring_tap_x(nring.inner), "top")
+    if nring:
+        nring.tap_off(cell, ring_tap_x(nring.inner), "top")
     pring.tap_off(cell, ring_tap_x(pring.inner), "bottom")
 
     # tracks over the whole width of the cell
-    left = min(nring.outer[0], pring.well[0])
-    right = max(nring.outer[2], pring.well[2])
+    left = min([pring.well[0]] + ([nring.outer[0]] if nring else []))
+    right = max([pring.well[2]] + ([nring.outer[2]] if nring else []))
     used = {stub.net for stub in nstubs + pstubs}
     for net, y in track_y.items():
         if net not in used:
@@ -157,4 +170,7 @@ def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd"):
         if port not in cell.pins:
             raise ParameterError(f"{name}: port {port} has no track")
     cell.params["tracks"] = dict(track_y)
+    cell.params["stubs"] = nstubs + pstubs
+    cell.params["span"] = (left, right)
+    cell.params["floor"] = (nring.outer[1] if nring else base - CHANNEL_MARGIN)
     return cell

@@ -12,7 +12,7 @@ DEFAULTS = {
 }
 
 
-def build(**params):
+def build(base=None, **params):
     p = {**DEFAULTS, **params}
     nmos = [
         Spec("M0n", "nfet_01v8_lvt", p["starve_w"], p["starve_l"], d="tail", g="bias", s="vss"),
@@ -22,6 +22,6 @@ def build(**params):
         Spec("M2p", "pfet_01v8_lvt", p["switch_pw"], p["switch_pl"], d="out", g="in", s="vdd"),
     ]
     tracks = ["vss", "bias", "tail", "in", "out", "vdd"]
-    cell = two_row_cell("starved_inverter_n", PORTS, nmos, pmos, tracks)
+    cell = two_row_cell("starved_inverter_n", PORTS, nmos, pmos, tracks, base=base)
     cell.params.update(p)
     return cell

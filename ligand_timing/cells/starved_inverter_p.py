@@ -12,7 +12,7 @@ DEFAULTS = {
 }
 
 
-def build(**params):
+def build(base=None, **params):
     p = {**DEFAULTS, **params}
     nmos = [
         Spec("M2n", "nfet_01v8_lvt", p["switch_nw"], p["switch_nl"], d="out", g="in", s="vss"),
@@ -22,6 +22,6 @@ def build(**params):
         Spec("M1p", "pfet_01v8_lvt", p["switch_pw"], p["switch_pl"], d="out", g="in", s="head"),
     ]
     tracks = ["vss", "in", "out", "head", "bias", "vdd"]
-    cell = two_row_cell("starved_inverter_p", PORTS, nmos, pmos, tracks)
+    cell = two_row_cell("starved_inverter_p", PORTS, nmos, pmos, tracks, base=base)
     cell.params.update(p)
     return cell

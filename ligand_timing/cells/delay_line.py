@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# delay_line.py   Dummy-terminated line of nine starved stages
+# ---------------------------------------------------------------------------
+from ..devices import STRAP_HALF
+from ..layout import Cell
+from ..rows import CHANNEL_MARGIN, SHIFT_LIMIT, SHIFT_STEP, TRACK_HALF, TRACK_PITCH, Stub, clashes
+from ..tech import RULES as R, ParameterError
+from . import starved_inverter_n, starved_inverter_p, varactor_bank
+
+STAGES = varactor_bank.TRIMMED + 2
+NODES = varactor_bank.NODES
+PORTS = ("vdd", "vss", "in", "out", "vcp", "vcn", *NODES)
+
+# ---------------------------------------------------------------------------
+# Gap between stage cells
+# ---------------------------------------------------------------------------
+# Two met1 drops share every gap, 500 nm apart, each 450 nm from a cell edge.
+GAP = 1400
+NEAR = 450
+FAR = 950
+PAD = R["via.size"] // 2 + R["via.enclose.end"]
+
+# channel slots shared by both inverter cells
+SLOTS_N = ["vss", "bias", "tail", "in", "out", "vdd"]
+SLOTS_P = ["vss", "in", "out", "head", "bias", "vdd"]
+
+DEFAULTS = {
+    "starve_nw": 1.0,  "starve_nl": 1.0,
+    "starve_pw": 2.0,  "starve_pl": 1.0,
+    "switch_nw": 0.42, "switch_nl": 1.5,
+    "switch_pw": 0.42, "switch_pl": 1.5,
+    "var_w":     1.0,  "var_l":     1.0,
+}
+
+
+def stage_nets(index):
+    """Input, middle and output nets of stage index."""
+    before = "in" if index == 0 else f"st{index - 1}"
+    after = "out" if index == STAGES - 1 else f"st{index}"
+    return before, f"mid{index}", after
+
+
+def _inverters(p, base=None):
+    switches = {k: p[k] for k in ("switch_nw", "switch_nl", "switch_pw", "switch_pl")}
+    n = starved_inverter_n.build(base=base, starve_w=p["starve_nw"], starve_l=p["starve_nl"], **switches)
+    q = starved_inverter_p.build(base=base, starve_w=p["starve_pw"], starve_l=p["starve_pl"], **switches)
+    return n, q
+
+
+def build(**params):
+    p = {**DEFAULTS, **params}
+    unknown = set(p) - set(DEFAULTS)
+    if unknown:
+        raise ParameterError(f"delay_line: unknown parameters {', '.join(sorted(unknown))}")
+
+    # inverter cells on common tracks
+    first = _inverters(p)
+    base = max(c.params["tracks"]["vss"] for c in first)
+    csin, csip = _inverters(p, base)
+    bank = varactor_bank.build(var_w=p["var_w"], var_l=p["var_l"])
+    for cell, slots in ((csin, SLOTS_N), (csip, SLOTS_P)):
+        if [cell.params["tracks"][net] for net in slots] != [base + i * TRACK_PITCH for i in range(6)]:
+            raise ParameterError(f"delay_line: {cell.name} tracks are not on the shared slots")
+    slot = [base + i * TRACK_PITCH for i in range(6)]
+
+    line = Cell("delay_line", list(PORTS))
+    line.params.update(p)
+
+    def track(net, y, x0, x1):
+        return line.rect("met2", x0, y - TRACK_HALF, x1, y + TRACK_HALF, net)
+
+    def via(x, y):
+        half = R["via.size"] // 2
+        line.rect("via", x - half, y - half, x + half, y + half)
+
+    def drop(net, x, top, bottom):
+        line.rect("met1", x - STRAP_HALF, bottom - PAD, x + STRAP_HALF, top + PAD, net)
+        via(x, top)
+        via(x, bottom)
+
+    # stage cells with a gap before each
+    cursor = GAP
+    gaps = []
+    for index in range(STAGES):
+        before, middle, after = stage_nets(index)
+        for cell, nets in ((csin, {"in": before, "out": middle, "bias": "vcn"}),
+                           (csip, {"in": middle, "out": after, "bias": "vcp"})):
+            left, right = cell.params["span"]
+            dx = cursor - left
+            line.place(cell, f"{cell.name[-1]}{index}", dx, 0, {"vdd": "vdd", "vss": "vss", **nets})
+            gaps.append(cursor - GAP)
+            cursor = dx + right + GAP
+    gaps.append(cursor - GAP)
+    floor = min(c.params["floor"] for c in (csin, csip))
+
+    # bias and varactor tracks below the row
+    vcn_y = floor - CHANNEL_MARGIN
+    vcp_y = vcn_y - TRACK_PITCH
+    gate_top = vcp_y - TRACK_PITCH
+    bank_tracks = bank.params["tracks"]
+    bank_dy = gate_top + bank_tracks["g0"]
+    gate_y = {net: bank_dy - y for net, y in bank_tracks.items()}
+
+    # supplies through every gap
+    for edge in gaps:
+        for y, net in ((slot[0], "vss"), (slot[5], "vdd")):
+            track(net, y, edge, edge + GAP)
+
+    # gap drops; each gap i sits left of cell i
+    drops = []
+    for index in range(STAGES):
+        before, middle, after = stage_nets(index)
+        west = gaps[2 * index]
+        centre = gaps[2 * index + 1]
+        east = gaps[2 * index + 2]
+
+        # bias of the CSIn cell, and the stage input arriving from the left
+        x = west + FAR
+        track("vcn", slot[1], x - PAD, west + GAP)
+        drop("vcn", x, slot[1], vcn_y)
+        drops.append(Stub("vcn", x, vcn_y - PAD, slot[1] + PAD))
+
+        # CSIn output across to the CSIp input
+        x = centre + NEAR
+        track(middle, slot[4], centre, x + PAD)
+        track(middle, slot[1], x - PAD, centre + GAP)
+        drop(middle, x, slot[4], slot[1])
+
+        # bias of the CSIp cell
+        x = centre + FAR
+        track("vcp", slot[4], x - PAD, centre + GAP)
+        drop("vcp", x, slot[4], vcp_y)
+        drops.append(Stub("vcp", x, vcp_y - PAD, slot[4] + PAD))
+
+        # stage output to the next input and down to its varactor gate
+        x = east + NEAR
+        track(after, slot[2], east, x + PAD)
+        if index < STAGES - 1:
+            track(after, slot[3], x - PAD, east + GAP)
+        if index < STAGES - 1:
+            drop(after, x, slot[3], gate_y[f"g{index}"])
+            via(x, slot[2])
+        else:
+            drop(after, x, slot[2], gate_y[f"g{index}"])
+        drops.append(Stub(after, x, gate_y[f"g{index}"] - PAD, slot[3] + PAD))
+
+    # vdd down to the bank at the left end
+    vdd_x = gaps[0] + NEAR
+    track("vdd", slot[5], vdd_x - PAD, gaps[0] + GAP)
+    drop("vdd", vdd_x, slot[5], gate_y["vdd"])
+
+    # bank under the middle of the row, moved until its straps clear the drops
+    gate_net = {f"g{i}": stage_nets(i)[2] for i in range(STAGES)}
+    bank_left, bank_right = bank.params["span"]
+    centre = (gaps[0] + gaps[-1] + GAP) // 2 - (bank_left + bank_right) // 2
+    centre -= centre % SHIFT_STEP
+    for step in range(SHIFT_LIMIT):
+        dx = centre + (step // 2) * SHIFT_STEP * (1 if step % 2 else -1)
+        straps = [Stub(gate_net.get(s.net, s.net), s.x + dx, bank_dy - s.y1, bank_dy - s.y0)
+                  for s in bank.params["stubs"]]
+        if dx + bank_left > vdd_x + 2000 and not clashes(drops, straps):
+            break
+    else:
+        raise ParameterError("delay_line: no bank position clears the drops")
+    line.place(bank, "bank", dx, bank_dy, {"vdd": "vdd", **gate_net, **{a: a for a in NODES}}, mirror=True)
+
+    # bank gate tracks stretched to their drops
+    for index in range(STAGES):
+        net = gate_net[f"g{index}"]
+        x = next(d.x for d in drops if d.net == net)
+        track(net, gate_y[f"g{index}"], min(x - PAD, dx + bank_left), max(x + PAD, dx + bank_right))
+    track("vdd", gate_y["vdd"], vdd_x - PAD, dx + bank_right)
+    ends = (gaps[0], gaps[-1] + GAP)
+    track("vcn", vcn_y, ends[0], ends[1])
+    track("vcp", vcp_y, ends[0], ends[1])
+
+    # ports
+    n_left = gaps[0] + GAP
+    line.pin("vss", track("vss", slot[0], n_left, n_left + 1000))
+    line.pin("vdd", track("vdd", slot[5], n_left, n_left + 1000))
+    line.pin("in", track("in", slot[3], n_left, n_left + 1000))
+    line.pin("out", track("out", slot[2], gaps[-1] - 1000, gaps[-1]))
+    line.pin("vcn", track("vcn", vcn_y, ends[0], ends[0] + 1000))
+    line.pin("vcp", track("vcp", vcp_y, ends[0], ends[0] + 1000))
+    for node in NODES:
+        y = gate_y[node]
+        line.pin(node, track(node, y, dx + bank_left, dx + bank_left + 1000))
+    return line
