@@ -100,3 +100,42 @@ parts stay on ``signoff/pending`` until then.
      - Step 1, built: ``tests/test_device_sizes.py`` runs every size of the
        drawn cells at tt, ss and ff and holds the W = 0.55 um abort as a
        caught case. Step 2: the model test on the extracted line pair.
+
+2. Cases of the second review
+=============================
+
+Two further cases were found by reading the plan and the specification. Both
+hold for the plan, and both concern parts that are not built yet, so each is
+listed on ``signoff/pending`` as a ``misses:`` row until its covering test
+passes. The rule that each adds to its part is stated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - C1
+     - With VCDL+ at x = 7 and inp below inn, line output a wins and out is
+       low. On the falling clock edge the lighter line resets first, so the
+       arbiter passes through the opposite decision. If that window outlasts
+       the detector's response, the hold latch flips and out is wrong until
+       the next conversion. Benches that read out before the falling edge
+       never see it.
+     - phase_detector has a clk port, and the arbiter can load the hold
+       latch only while clk is high.
+     - The trim bench checks that out is unchanged just before the next
+       rising edge, for both signs (``misses:falling_edge_overwrite``).
+   * - C2
+     - range_mv taken as the line delay difference over the gain leaves out
+       the phase detector's own offset. At ff a detector skew sigma of
+       0.5 ns adds about 0.53 mV to a line offset sigma of 0.85 mV, so a
+       range read as 6.2 mV is 5.8 mV in truth, and the tt comparison
+       without mismatch can't show it.
+     - Each sample's detector offset (detector trip point less line-output
+       trip point at the final words, applied with the gain at x = 7) is
+       included in the range of both lines.
+     - The trim bench's range, with the detector offset per sample
+       (``misses:range_detector_offset``).

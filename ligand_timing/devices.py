@@ -87,6 +87,11 @@ def via_stack(cell, x, y, net):
     cell.rect("met2", x - edge, y - edge, x + edge, y + edge, net)
 
 
+def riser_offset(l, nf=1):
+    """x of the gate riser from the device origin, for L in um."""
+    return nf * (SD_LENGTH + to_nm(l, "L")) + SD_LENGTH + RISER_OFFSET
+
+
 # ---------------------------------------------------------------------------
 # MOS core
 # ---------------------------------------------------------------------------
@@ -117,7 +122,7 @@ def mos(cell, name, kind, w, l, nets, x=0, y=0, nf=1, flip=False, kit="sky130"):
     # gates and the bar that joins them
     bar_top = -R["poly.endcap"]
     bar_bottom = bar_top - POLY_PAD[1]
-    riser_x = diff_right + RISER_OFFSET
+    riser_x = riser_offset(l, nf)
     for index in range(nf):
         left = SD_LENGTH + index * pitch
         box("poly", left, bar_top, left + l_nm, finger + R["poly.endcap"])

@@ -37,6 +37,7 @@ class Spec:
     g: str
     s: str
     nf: int = 1
+    x: int = None
 
 
 @dataclass
@@ -51,6 +52,10 @@ def draw_row(cell, specs, body, flip, x0=0, y0=0):
     devices = []
     x = x0
     for spec in specs:
+        if spec.x is not None:
+            if spec.x + x0 < x:
+                raise ParameterError(f"{spec.name} placed at {spec.x} nm overlaps the device before it")
+            x = spec.x + x0
         device = mos(cell, spec.name, spec.kind, spec.w, spec.l,
                      {"d": spec.d, "g": spec.g, "s": spec.s, "b": body}, x=x, y=y0, nf=spec.nf, flip=flip)
         devices.append(device)
@@ -85,14 +90,21 @@ def ring_tap_x(ring_inner):
     return ring_inner[0] - R["tap.width"] // 2
 
 
-def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd", base=None):
-    """Builds the cell. tracks lists the channel's nets from bottom to top.
+def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd", base=None, reach=None):
+    """Builds the cell. tracks lists the channel's rows from bottom to top.
 
-    With no nMOS devices the cell holds the n-well row alone. base fixes the
-    height of the first track, so that cells placed side by side share tracks.
+    A row holds one net, or a tuple of nets whose tracks must not overlap.
+    reach says how far each net's track runs: "both" cell edges, "left",
+    "right", or "local" (from its first via to its last). Supplies and ports
+    run to both edges unless reach says otherwise. With no nMOS devices the
+    cell holds the n-well row alone. base fixes the height of the first row,
+    so that cells placed side by side share rows.
     """
-    if len(set(tracks)) != len(tracks):
+    rows = [row if isinstance(row, tuple) else (row,) for row in tracks]
+    nets = [net for row in rows for net in row]
+    if len(set(nets)) != len(nets):
         raise ParameterError(f"{name}: a net has two tracks")
+    reach = {**{net: "both" for net in (*ports, vss, vdd)}, **(reach or {})}
     cell = Cell(name, list(ports))
 
     # nMOS row and its p-tap ring
@@ -109,8 +121,8 @@ def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd", base=Non
         base = natural
     elif base < natural:
         raise ParameterError(f"{name}: the first track at {base} nm runs into the nMOS row, {natural} nm at least")
-    track_y = {net: base + index * TRACK_PITCH for index, net in enumerate(tracks)}
-    ceiling = base + (len(tracks) - 1) * TRACK_PITCH + CHANNEL_MARGIN
+    track_y = {net: base + index * TRACK_PITCH for index, row in enumerate(rows) for net in row}
+    ceiling = base + (len(rows) - 1) * TRACK_PITCH + CHANNEL_MARGIN
 
     def up(net, x, y):
         return Stub(net, x, y, track_y[net] + VIA_REACH)
@@ -156,20 +168,38 @@ def two_row_cell(name, ports, nmos, pmos, tracks, vss="vss", vdd="vdd", base=Non
         nring.tap_off(cell, ring_tap_x(nring.inner), "top")
     pring.tap_off(cell, ring_tap_x(pring.inner), "bottom")
 
-    # tracks over the whole width of the cell
+    # tracks, each as far as its reach
     left = min([pring.well[0]] + ([nring.outer[0]] if nring else []))
     right = max([pring.well[2]] + ([nring.outer[2]] if nring else []))
-    used = {stub.net for stub in nstubs + pstubs}
-    for net, y in track_y.items():
-        if net not in used:
+    spans = {}
+    for stub in nstubs + pstubs:
+        low, high = spans.get(stub.net, (stub.x, stub.x))
+        spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+    for net in nets:
+        if net not in spans:
             raise ParameterError(f"{name}: track {net} has no connection")
-        shape = cell.rect("met2", left, y - TRACK_HALF, right, y + TRACK_HALF, net)
+        low, high = spans[net]
+        side = reach.get(net, "local")
+        if side not in ("both", "left", "right", "local"):
+            raise ParameterError(f"{name}: reach {side!r} of {net} is not both, left, right or local")
+        x0 = left if side in ("both", "left") else low - VIA_REACH
+        x1 = right if side in ("both", "right") else high + VIA_REACH
+        spans[net] = (x0, x1)
+    for row in rows:
+        ordered = sorted(row, key=lambda net: spans[net][0])
+        for before, after in zip(ordered, ordered[1:]):
+            if spans[after][0] - spans[before][1] < R["met2.space"]:
+                raise ParameterError(f"{name}: tracks {before} and {after} overlap in one row")
+    for net in nets:
+        y = track_y[net]
+        shape = cell.rect("met2", spans[net][0], y - TRACK_HALF, spans[net][1], y + TRACK_HALF, net)
         if net in ports:
             cell.pin(net, shape)
     for port in ports:
         if port not in cell.pins:
             raise ParameterError(f"{name}: port {port} has no track")
     cell.params["tracks"] = dict(track_y)
+    cell.params["spans"] = spans
     cell.params["stubs"] = nstubs + pstubs
     cell.params["span"] = (left, right)
     cell.params["floor"] = (nring.outer[1] if nring else base - CHANNEL_MARGIN)

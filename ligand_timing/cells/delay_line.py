@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from ..devices import STRAP_HALF
 from ..layout import Cell
-from ..rows import CHANNEL_MARGIN, SHIFT_LIMIT, SHIFT_STEP, TRACK_HALF, TRACK_PITCH, Stub, clashes
+from ..rows import CHANNEL_MARGIN, TRACK_HALF, TRACK_PITCH, Stub, clashes
 from ..tech import RULES as R, ParameterError
 from . import starved_inverter_n, starved_inverter_p, varactor_bank
 
@@ -19,6 +19,7 @@ GAP = 1400
 NEAR = 450
 FAR = 950
 PAD = R["via.size"] // 2 + R["via.enclose.end"]
+PIN = 400
 
 # channel slots shared by both inverter cells
 SLOTS_N = ["vss", "bias", "tail", "in", "out", "vdd"]
@@ -57,7 +58,6 @@ def build(**params):
     first = _inverters(p)
     base = max(c.params["tracks"]["vss"] for c in first)
     csin, csip = _inverters(p, base)
-    bank = varactor_bank.build(var_w=p["var_w"], var_l=p["var_l"])
     for cell, slots in ((csin, SLOTS_N), (csip, SLOTS_P)):
         if [cell.params["tracks"][net] for net in slots] != [base + i * TRACK_PITCH for i in range(6)]:
             raise ParameterError(f"delay_line: {cell.name} tracks are not on the shared slots")
@@ -92,6 +92,10 @@ def build(**params):
             cursor = dx + right + GAP
     gaps.append(cursor - GAP)
     floor = min(c.params["floor"] for c in (csin, csip))
+
+    # varactors right under the drops of their stage outputs
+    output_x = [gaps[2 * index + 2] + NEAR for index in range(STAGES)]
+    bank = varactor_bank.build(risers=output_x, var_w=p["var_w"], var_l=p["var_l"])
 
     # bias and varactor tracks below the row
     vcn_y = floor - CHANNEL_MARGIN
@@ -133,15 +137,14 @@ def build(**params):
         drops.append(Stub("vcp", x, vcp_y - PAD, slot[4] + PAD))
 
         # stage output to the next input and down to its varactor gate
-        x = east + NEAR
+        x = output_x[index]
+        top = slot[3] if index < STAGES - 1 else slot[2]
         track(after, slot[2], east, x + PAD)
         if index < STAGES - 1:
             track(after, slot[3], x - PAD, east + GAP)
-        if index < STAGES - 1:
-            drop(after, x, slot[3], gate_y[f"g{index}"])
             via(x, slot[2])
-        else:
-            drop(after, x, slot[2], gate_y[f"g{index}"])
+        line.rect("met1", x - STRAP_HALF, gate_y[f"g{index}"], x + STRAP_HALF, top + PAD, after)
+        via(x, top)
         drops.append(Stub(after, x, gate_y[f"g{index}"] - PAD, slot[3] + PAD))
 
     # vdd down to the bank at the left end
@@ -149,40 +152,28 @@ def build(**params):
     track("vdd", slot[5], vdd_x - PAD, gaps[0] + GAP)
     drop("vdd", vdd_x, slot[5], gate_y["vdd"])
 
-    # bank under the middle of the row, moved until its straps clear the drops
+    # bank below, its gate risers meeting the drops
     gate_net = {f"g{i}": stage_nets(i)[2] for i in range(STAGES)}
+    straps = [Stub(gate_net.get(t.net, t.net), t.x, bank_dy - t.y1, bank_dy - t.y0) for t in bank.params["stubs"]]
+    vdd_drop = Stub("vdd", vdd_x, gate_y["vdd"] - PAD, slot[5] + PAD)
+    if clashes(drops + [vdd_drop], straps):
+        raise ParameterError("delay_line: a varactor strap meets a drop from the row")
+    line.place(bank, "bank", 0, bank_dy, {"vdd": "vdd", **gate_net, **{a: a for a in NODES}}, mirror=True)
     bank_left, bank_right = bank.params["span"]
-    centre = (gaps[0] + gaps[-1] + GAP) // 2 - (bank_left + bank_right) // 2
-    centre -= centre % SHIFT_STEP
-    for step in range(SHIFT_LIMIT):
-        dx = centre + (step // 2) * SHIFT_STEP * (1 if step % 2 else -1)
-        straps = [Stub(gate_net.get(s.net, s.net), s.x + dx, bank_dy - s.y1, bank_dy - s.y0)
-                  for s in bank.params["stubs"]]
-        if dx + bank_left > vdd_x + 2000 and not clashes(drops, straps):
-            break
-    else:
-        raise ParameterError("delay_line: no bank position clears the drops")
-    line.place(bank, "bank", dx, bank_dy, {"vdd": "vdd", **gate_net, **{a: a for a in NODES}}, mirror=True)
-
-    # bank gate tracks stretched to their drops
-    for index in range(STAGES):
-        net = gate_net[f"g{index}"]
-        x = next(d.x for d in drops if d.net == net)
-        track(net, gate_y[f"g{index}"], min(x - PAD, dx + bank_left), max(x + PAD, dx + bank_right))
-    track("vdd", gate_y["vdd"], vdd_x - PAD, dx + bank_right)
+    track("vdd", gate_y["vdd"], vdd_x - PAD, bank_left)
     ends = (gaps[0], gaps[-1] + GAP)
     track("vcn", vcn_y, ends[0], ends[1])
     track("vcp", vcp_y, ends[0], ends[1])
 
     # ports
     n_left = gaps[0] + GAP
-    line.pin("vss", track("vss", slot[0], n_left, n_left + 1000))
-    line.pin("vdd", track("vdd", slot[5], n_left, n_left + 1000))
-    line.pin("in", track("in", slot[3], n_left, n_left + 1000))
-    line.pin("out", track("out", slot[2], gaps[-1] - 1000, gaps[-1]))
-    line.pin("vcn", track("vcn", vcn_y, ends[0], ends[0] + 1000))
-    line.pin("vcp", track("vcp", vcp_y, ends[0], ends[0] + 1000))
+    line.pin("vss", track("vss", slot[0], n_left, n_left + PIN))
+    line.pin("vdd", track("vdd", slot[5], n_left, n_left + PIN))
+    line.pin("in", track("in", slot[3], n_left, n_left + PIN))
+    line.pin("out", track("out", slot[2], gaps[-1] - PIN, gaps[-1]))
+    line.pin("vcn", track("vcn", vcn_y, ends[0], ends[0] + PIN))
+    line.pin("vcp", track("vcp", vcp_y, ends[0], ends[0] + PIN))
     for node in NODES:
-        y = gate_y[node]
-        line.pin(node, track(node, y, dx + bank_left, dx + bank_left + 1000))
+        low, high = bank.params["spans"][node]
+        line.pin(node, track(node, gate_y[node], low, high))
     return line

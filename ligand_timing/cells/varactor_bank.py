@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # varactor_bank.py   Nine pMOS varactors in one n-well
 # ---------------------------------------------------------------------------
+from ..devices import riser_offset
 from ..rows import Spec, two_row_cell
+from ..tech import ParameterError
 
 TRIMMED = 7
 GATES = [f"g{index}" for index in range(TRIMMED + 2)]
@@ -11,18 +13,24 @@ PORTS = ("vdd", *GATES, *NODES)
 DEFAULTS = {"var_w": 1.0, "var_l": 1.0}
 
 
-def build(**params):
+def build(risers=None, **params):
+    """risers, where given, puts each gate riser at that x (nm) under its stage."""
     p = {**DEFAULTS, **params}
+    if risers is not None and len(risers) != len(GATES):
+        raise ParameterError(f"varactor_bank: {len(risers)} riser positions for {len(GATES)} varactors")
+    offset = riser_offset(p["var_l"])
 
     # the end varactors are dummies with their node on vdd
     pmos = []
     for index, gate in enumerate(GATES):
         node = NODES[index - 1] if 0 < index <= TRIMMED else "vdd"
-        pmos.append(Spec(f"V{index}", "pfet_01v8_lvt", p["var_w"], p["var_l"], d=node, g=gate, s=node))
+        x = None if risers is None else risers[index] - offset
+        pmos.append(Spec(f"V{index}", "pfet_01v8_lvt", p["var_w"], p["var_l"], d=node, g=gate, s=node, x=x))
 
-    # gate tracks lie farthest from the row, so lines that come down to them
+    # gate row farthest from the varactors, so that lines coming down to it
     # from outside the cell cross no node or supply strap
-    tracks = [*GATES, *NODES, "vdd"]
-    cell = two_row_cell("varactor_bank", PORTS, [], pmos, tracks)
+    tracks = [tuple(GATES), tuple(NODES), "vdd"]
+    reach = {net: "local" for net in (*GATES, *NODES)}
+    cell = two_row_cell("varactor_bank", PORTS, [], pmos, tracks, reach=reach)
     cell.params.update(p)
     return cell
