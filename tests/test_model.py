@@ -1,0 +1,354 @@
+# ---------------------------------------------------------------------------
+# test_model.py   Delay model, sizing and characterisation
+# ---------------------------------------------------------------------------
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+
+import pytest
+
+from ligand_timing.cells import starved_inverter_n, starved_inverter_p, varactor_bank
+from ligand_timing.corners import corners, model_library
+from ligand_timing.model import characterise, delay
+from ligand_timing.model.delay import Stage
+
+# ---------------------------------------------------------------------------
+# Round-number stage
+# ---------------------------------------------------------------------------
+# tsn     = 0.5 x 10 fF / 100 nA           = 50 ns,  tdn    = 1.2 x 50 = 60 ns
+# tsp(1)  = 0.6 x (12 + 8) fF / 200 nA     = 60 ns,  tdp(1) = 1.1 x 60 = 66 ns
+# tsp(0)  = 0.6 x (12 + 2) fF / 200 nA     = 42 ns,  tdp(0) = 1.1 x 42 = 46.2 ns
+# Td(0)   = 7 x 66 + 7 x 60 + 2 x (60 + 66)           = 1134 ns
+# Td(1)   = Td(0) - (66 - 46.2)                       = 1114.2 ns
+# Td(7)   = 7 x 46.2 + 7 x 60 + 2 x (60 + 66)         = 995.4 ns
+# G(0)    = 15 x (7 x 66 + 2 x 66) + 20 x 9 x 60      = 8910 + 10800 = 19710 ns/V
+# G(1)    = 15 x ((6 x 66 + 46.2 + 7 x 66) / 2 + 132) + 10800 = 19561.5 ns/V
+# step(0) = 19.8 / 19710   = 1.004566 mV
+# step(1) = 19.8 / 19561.5 = 1.012192 mV
+ROUND = dict(vdd=1.0, idn=100e-9, idp=200e-9, gm_id_n=20.0, gm_id_p=15.0,
+             cl1=10e-15, cl2=12e-15, cvar_on=8e-15, cvar_off=2e-15,
+             nu_n=0.5, nu_p=0.6, eta_n=0.2, eta_p=0.1,
+             sigma_tdn=0.02, sigma_tdp=0.02, var_w=1e-6, var_l=1e-6)
+
+WORKED = {"td0": 1134e-9, "td1": 1114.2e-9, "td7": 995.4e-9,
+        "g0": 19710e-9, "g1": 19561.5e-9, "step0": 1.004566e-3, "step1": 1.012192e-3}
+
+
+@pytest.fixture
+def stage():
+    return Stage(**ROUND)
+
+
+def matches_worked(stage):
+    found = {"td0": delay.line_delay(stage, 0), "td1": delay.line_delay(stage, 1),
+             "td7": delay.line_delay(stage, 7), "g0": delay.gain(stage, 0), "g1": delay.gain(stage, 1),
+             "step0": delay.step(stage, 0), "step1": delay.step(stage, 1)}
+    return all(math.isclose(found[name], value, rel_tol=1e-5) for name, value in WORKED.items())
+
+
+class Swapped(Stage):
+    """The same stage with the bit sense of the varactor node reversed."""
+
+    def cvar(self, bit):
+        return super().cvar(1 - bit)
+
+
+def clearing_speeds(stage):
+    return all(delay.line_delay(stage, x + 1) < delay.line_delay(stage, x) for x in range(stage.N)) \
+        and all(delay.step(stage, x) > 0 for x in range(stage.N))
+
+
+# ---------------------------------------------------------------------------
+# Equations 1 to 3
+# ---------------------------------------------------------------------------
+def test_delays_and_step_match_worked_numbers(stage):
+    assert math.isclose(delay.tsn(stage), 50e-9, rel_tol=1e-9)
+    assert math.isclose(delay.tdp(stage, 1), 66e-9, rel_tol=1e-9)
+    assert math.isclose(delay.tdp(stage, 0), 46.2e-9, rel_tol=1e-9)
+    assert matches_worked(stage)
+
+
+def test_word_and_count_agree(stage):
+    assert delay.line_delay(stage, (0, 0, 1, 1, 1, 1, 1)) == delay.line_delay(stage, 2)
+    with pytest.raises(ValueError):
+        delay.line_delay(stage, (1, 1, 1))
+    with pytest.raises(ValueError):
+        delay.step(stage, 7)
+
+
+def test_clearing_a_bit_speeds_the_line(stage):
+    assert clearing_speeds(stage)
+    swapped = Swapped(**ROUND)
+    assert all(delay.step(swapped, x) < 0 for x in range(7))
+    assert not clearing_speeds(swapped)
+    assert not matches_worked(swapped)
+
+
+def test_factor_of_two_is_caught(stage):
+    assert not matches_worked(replace(stage, nu_p=2 * stage.nu_p))
+    assert not matches_worked(replace(stage, gm_id_n=2 * stage.gm_id_n))
+
+
+def test_gain_falls_as_bits_are_cleared(stage):
+    gains = [delay.gain(stage, x) for x in range(8)]
+    assert all(later < earlier for earlier, later in zip(gains, gains[1:]))
+    assert gains[-1] > 0
+
+
+@pytest.mark.parametrize("x", [0, 3, 7])
+def test_gain_is_the_slope_of_the_delay_difference(stage, x):
+    # A positive input lowers vcn and raises vcp of VCDL+, so both of its
+    # starving currents fall, and the opposite happens in VCDL-.
+    def line(word, sign, dv):
+        shifted = replace(stage, idn=stage.idn * math.exp(-sign * stage.gm_id_n * dv / 2),
+                          idp=stage.idp * math.exp(-sign * stage.gm_id_p * dv / 2))
+        return delay.line_delay(shifted, word)
+
+    dv = 1e-6
+    slope = ((line(x, 1, dv) - line(0, -1, dv)) - (line(x, 1, -dv) - line(0, -1, -dv))) / (2 * dv)
+    assert slope > 0
+    assert math.isclose(slope, delay.gain(stage, x), rel_tol=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Equations 4 to 8
+# ---------------------------------------------------------------------------
+def test_mismatch_reduces_to_the_paper_form(stage):
+    paper = 9 * ((0.02 * 66e-9) ** 2 + (0.02 * 60e-9) ** 2)
+    assert math.isclose(delay.variance_mismatch(stage, 0), paper, rel_tol=1e-9)
+    assert math.isclose(delay.variance_difference(stage, 0), 2 * paper, rel_tol=1e-9)
+    assert math.isclose(delay.offset_sigma(stage), math.sqrt(2 * paper) / 19710e-9, rel_tol=1e-6)
+
+
+def test_noise_is_refused_without_alpha(stage):
+    with pytest.raises(ValueError, match="alpha"):
+        delay.variance_noise(stage)
+    noisy = replace(stage, alpha_n=1.0, alpha_p=1.0)
+    assert delay.variance_difference(noisy, 0) > delay.variance_difference(stage, 0)
+
+
+def test_eq7_and_eq8_as_written(stage):
+    sigma = math.sqrt(delay.variance_difference(stage, 1))
+    margin = 19561.5e-9 * 2e-3 - 19.8e-9 - 3 * sigma
+    assert math.isclose(delay.margin_eq7(stage), margin, rel_tol=1e-5)
+    sigma7 = math.sqrt(delay.variance_difference(stage, 7))
+    shift = 1134e-9 - 995.4e-9
+    assert math.isclose(delay.range_eq8(stage), (shift - 3 * sigma7) / delay.gain(stage, 7), rel_tol=1e-6)
+
+
+def test_width_scales_the_varactor(stage):
+    wide = delay.scaled(stage, 2e-6)
+    assert math.isclose(wide.cvar_on, 16e-15) and math.isclose(wide.cvar_off, 4e-15)
+    assert math.isclose(delay.current_sigma_p(wide), delay.current_sigma_p(stage), rel_tol=1e-9)
+    assert wide.sigma_tdp > stage.sigma_tdp
+
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+@pytest.fixture
+def stages(stage):
+    return {"tt": stage,
+            "ss": replace(stage, idn=60e-9, idp=90e-9, gm_id_n=24.0, gm_id_p=20.0),
+            "ff": replace(stage, idn=180e-9, idp=420e-9, gm_id_n=16.0, gm_id_p=8.0)}
+
+
+def one_width(stages, width, **limits):
+    return delay.sizing(stages, width_min=width, width_max=width, accept=None, **limits)
+
+
+def at(stages, width):
+    return {corner: delay.figures(delay.scaled(stage, width)) for corner, stage in stages.items()}
+
+
+def test_step_budget_edges(stages):
+    worst = at(stages, 0.6e-6)["ff"]["step_3sigma_mv"] * 1e-3
+    inside = one_width(stages, 0.6e-6, step_limit=worst * 1.0001, range_floor=0)
+    outside = one_width(stages, 0.6e-6, step_limit=worst * 0.9999, range_floor=0)
+    assert inside.width == pytest.approx(0.6e-6)
+    assert outside.width is None
+    assert "step budget" in outside.reason and "0.000 mV over" in outside.reason
+
+
+def test_range_budget_edges(stages):
+    table = at(stages, 0.6e-6)
+    low = min(row["range_mv"] for row in table.values()) * 1e-3
+    inside = one_width(stages, 0.6e-6, step_limit=1, range_floor=low * 0.9999)
+    outside = one_width(stages, 0.6e-6, step_limit=1, range_floor=low * 1.0001)
+    assert inside.width == pytest.approx(0.6e-6)
+    assert outside.width is None
+    assert "range budget" in outside.reason and "short of" in outside.reason
+
+
+def test_no_width_meets_both(stages):
+    noisy = {corner: replace(stage, sigma_tdn=0.15, sigma_tdp=0.15) for corner, stage in stages.items()}
+    result = delay.sizing(noisy, accept=None, width_max=3e-6)
+    assert result.width is None
+    match = re.search(r"range at (\w+) is (-?[\d.]+) mV, ([\d.]+) mV short of 6.5 mV", result.reason)
+    assert match
+    assert float(match.group(2)) + float(match.group(3)) == pytest.approx(6.5, abs=2e-3)
+    assert "noise left out" in result.reason
+
+
+def test_chosen_width_keeps_both_budgets(stages):
+    result = delay.sizing(stages, accept=None, width_max=3e-6)
+    assert result.width is not None
+    assert result.width >= 0.42e-6 and round(result.width * 1e9) % 5 == 0
+    table = at(stages, result.width)
+    assert table["ff"]["step_3sigma_mv"] <= 1.8
+    assert all(row["range_mv"] >= 6.5 for row in table.values())
+
+
+def test_refused_width_is_skipped(stages):
+    asked = []
+
+    def accept(width, length):
+        asked.append(round(width * 1e9))
+        return round(width * 1e9) != 550
+
+    only = delay.sizing(stages, step_limit=1, range_floor=0, width_min=0.55e-6, width_max=0.55e-6, accept=accept)
+    assert only.width is None and "refused by the device-size test" in only.reason
+
+    # the wider width has more range, so it is tried first
+    asked.clear()
+    pair = delay.sizing(stages, step_limit=1, range_floor=0, width_min=0.545e-6, width_max=0.55e-6,
+                        accept=accept)
+    assert asked == [550, 545]
+    assert pair.width == pytest.approx(0.545e-6)
+
+
+# ---------------------------------------------------------------------------
+# Characterisation results
+# ---------------------------------------------------------------------------
+def test_committed_characterisation_loads():
+    stages = delay.load()
+    assert set(stages) == set(corners())
+    data = json.loads(delay.CHARACTERISATION.read_text())
+    assert next(iter(data)) == "generated" and "characterise" in data["generated"]
+    assert not re.search(r'"/', delay.CHARACTERISATION.read_text()), "an absolute path was recorded"
+
+
+def test_characterisation_matches_the_drawn_sizes():
+    data = json.loads(delay.CHARACTERISATION.read_text())
+    drawn = {}
+    for name, module in (("starved_inverter_n", starved_inverter_n), ("starved_inverter_p", starved_inverter_p)):
+        for device in module.build().devices:
+            drawn[f"{name}.{device.name}"] = (device.w / 1000, device.l / 1000)
+    bank = [d for d in varactor_bank.build().devices if d.drain == d.source != "vdd"]
+    drawn["varactor"] = (bank[0].w / 1000, bank[0].l / 1000)
+    recorded = {name: (entry["w_um"], entry["l_um"]) for name, entry in data["devices"].items()}
+    assert recorded == drawn, "the cells changed since the characterisation was run"
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corners": {}}', "[1, 2]", '{"generated": "x", "corners": {}}'])
+def test_garbled_characterisation_raises(tmp_path, text):
+    path = tmp_path / "characterisation.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        delay.load(path)
+
+
+def test_missing_characterisation_raises(tmp_path):
+    with pytest.raises(OSError):
+        delay.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("change", [{"idn": -1e-9}, {"cvar_on": 1e-15}, {"nu_p": float("nan")},
+                                    {"unknown": 1.0}, {"cl2": None}])
+def test_bad_parameter_raises(tmp_path, change):
+    values = {**ROUND, **change}
+    path = tmp_path / "characterisation.json"
+    path.write_text(json.dumps({"generated": "test", "corners": {"tt": {"parameters": values}}}))
+    with pytest.raises(ValueError):
+        delay.load(path)
+
+
+def test_extracted_wiring_is_summed(tmp_path):
+    lines = ["* delay_line, extracted", ".subckt delay_line vdd vss in out vcp vcn a0"]
+    for index in range(1, 8):
+        lines.append(f"C{index}a mid{index} vss {index}f")
+        lines.append(f"C{index}b st{index} vdd 2e-15")
+        lines.append(f"C{index}c mid{index} st{index}")
+        lines.append(f"+ 0.5f")
+    lines += ["C99 st3__1 st3 9f", "C100 vdd vss 100f", ".ends"]
+    path = tmp_path / "delay_line.spice"
+    path.write_text("\n".join(lines) + "\n")
+    mid, st, totals = characterise.wiring(path)
+    assert mid == pytest.approx(4.5e-15)
+    assert st == pytest.approx(2.5e-15)
+    assert totals["mid7"] == pytest.approx(7.5e-15)
+
+    path.write_text("\n".join(line for line in lines if not line.startswith("C5")) + "\n")
+    with pytest.raises(characterise.CharacterisationError, match="mid5"):
+        characterise.wiring(path)
+
+
+# ---------------------------------------------------------------------------
+# Characterisation run
+# ---------------------------------------------------------------------------
+@pytest.mark.slow
+def test_characterisation_at_tt_against_an_independent_op(tmp_path):
+    from ligand_timing.build import build_all
+
+    views = tmp_path / "views"
+    build_all(tmp_path / "gds", views, names=["starved_inverter_n", "starved_inverter_p"])
+    data = characterise.characterise(["tt"], views=views, jobs=2)
+    found = data["corners"]["tt"]["parameters"]
+
+    # M0n and M1n from the generator's own sizes, not from its SPICE view
+    process, vdd, temp = corners()["tt"]
+    sizes = starved_inverter_n.DEFAULTS
+    deck = "\n".join([
+        "independent operating point of M0n",
+        f".lib \"{model_library()}\" {process}",
+        f".temp {temp}",
+        f"vdd vdd 0 {vdd}",
+        f"vin in 0 {vdd}",
+        f"vout out 0 {vdd}",
+        f"vbias bias 0 {vdd / 2}",
+        f"vbias2 bias2 0 {vdd / 2 + 1e-3}",
+        f"x0 tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['starve_w']} L={sizes['starve_l']}",
+        f"x1 out in tail 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
+        f"vout2 out2 0 {vdd}",
+        f"x2 tail2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['starve_w']} L={sizes['starve_l']}",
+        f"x3 out2 in tail2 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
+        ".control", "set num_threads=1", "op", "let base = -i(vout)", "let raised = -i(vout2)",
+        "print base raised", "quit", ".endc", ".end", ""])
+    (tmp_path / "op.sp").write_text(deck)
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    result = subprocess.run([ngspice, "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
+    output = result.stdout + result.stderr
+    assert not re.search(r"error|fatal", output, re.IGNORECASE), output
+    currents = re.findall(r"^(?:base|raised)\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(currents) == 2, output
+    idn, raised = (float(value) for value in currents)
+
+    assert found["idn"] == pytest.approx(idn, rel=0.01)
+    assert found["gm_id_n"] == pytest.approx((raised - idn) / 1e-3 / idn, rel=0.05)
+
+
+@pytest.mark.slow
+def test_ngspice_failures_are_not_passed(tmp_path):
+    from ligand_timing.build import build_all
+
+    views = tmp_path / "views"
+    build_all(tmp_path / "gds", views, names=["starved_inverter_n", "starved_inverter_p"])
+    process, vdd, temp = corners()["tt"]
+    varactor, _ = characterise.varactor_subckt()
+    good = characterise.header("tt", process, vdd, temp, model_library())
+
+    bad = characterise.header("tt", "no_such_section", vdd, temp, model_library())
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.run_deck("operating_point", bad, views, varactor)
+
+    expected = dict(characterise.EXPECTED, operating_point=("idn", "never_printed"))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "EXPECTED", expected)
+        with pytest.raises(characterise.CharacterisationError, match="never_printed"):
+            characterise.run_deck("operating_point", good, views, varactor)
