@@ -87,9 +87,10 @@ def via_stack(cell, x, y, net):
     cell.rect("met2", x - edge, y - edge, x + edge, y + edge, net)
 
 
-def riser_offset(l, nf=1):
-    """x of the gate riser from the device origin, for L in um."""
-    return nf * (SD_LENGTH + to_nm(l, "L")) + SD_LENGTH + RISER_OFFSET
+# The gate riser stands beside the source column, never beside the drain, so
+# that a switch's gate and drain straps do not run side by side.
+RISER_X = -RISER_OFFSET
+LEFT_MARGIN = RISER_OFFSET + R["licon.size"] // 2 + R["npc.enclose.licon"]
 
 
 # ---------------------------------------------------------------------------
@@ -122,11 +123,11 @@ def mos(cell, name, kind, w, l, nets, x=0, y=0, nf=1, flip=False, kit="sky130"):
     # gates and the bar that joins them
     bar_top = -R["poly.endcap"]
     bar_bottom = bar_top - POLY_PAD[1]
-    riser_x = riser_offset(l, nf)
+    riser_x = RISER_X
     for index in range(nf):
         left = SD_LENGTH + index * pitch
         box("poly", left, bar_top, left + l_nm, finger + R["poly.endcap"])
-    box("poly", SD_LENGTH, bar_bottom, riser_x + POLY_PAD[0] // 2, bar_top)
+    box("poly", riser_x - POLY_PAD[0] // 2, bar_bottom, diff_right - SD_LENGTH, bar_top)
 
     # gate contact at the riser
     half = R["licon.size"] // 2
@@ -165,8 +166,7 @@ def mos(cell, name, kind, w, l, nets, x=0, y=0, nf=1, flip=False, kit="sky130"):
         cell.devices.append(DeviceLine(f"{name}{suffix}", table["model"], nets["d"], nets["g"], nets["s"],
                                        nets["b"], finger, l_nm))
 
-    right = riser_x + npc
-    extent = (x - enclose, y + sign * (pad_y - npc), x + max(right, diff_right + enclose),
+    extent = (x - LEFT_MARGIN, y + sign * (pad_y - npc), x + diff_right + enclose,
               y + sign * (finger + enclose))
     extent = (extent[0], min(extent[1], extent[3]), extent[2], max(extent[1], extent[3]))
     return Mos(name, kind, finger * nf, l_nm, nf, x, y, terminals, extent)

@@ -8,7 +8,7 @@ the met2 track of its net in the channel between the rings.
 """
 from dataclasses import dataclass
 
-from .devices import STRAP_HALF, mos
+from .devices import LEFT_MARGIN, STRAP_HALF, mos
 from .layout import Cell
 from .rings import nwell_ring, ptap_ring
 from .tech import RULES as R, ParameterError
@@ -50,7 +50,7 @@ class Stub:
 
 def draw_row(cell, specs, body, flip, x0=0, y0=0):
     devices = []
-    x = x0
+    x = x0 + LEFT_MARGIN
     for spec in specs:
         if spec.x is not None:
             if spec.x + x0 < x:
@@ -59,7 +59,7 @@ def draw_row(cell, specs, body, flip, x0=0, y0=0):
         device = mos(cell, spec.name, spec.kind, spec.w, spec.l,
                      {"d": spec.d, "g": spec.g, "s": spec.s, "b": body}, x=x, y=y0, nf=spec.nf, flip=flip)
         devices.append(device)
-        x = device.extent[2] + DEVICE_GAP
+        x = device.extent[2] + DEVICE_GAP + LEFT_MARGIN
     return devices
 
 

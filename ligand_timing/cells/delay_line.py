@@ -21,10 +21,6 @@ FAR = 950
 PAD = R["via.size"] // 2 + R["via.enclose.end"]
 PIN = 400
 
-# channel slots shared by both inverter cells
-SLOTS_N = ["vss", "bias", "tail", "in", "out", "vdd"]
-SLOTS_P = ["vss", "in", "out", "head", "bias", "vdd"]
-
 DEFAULTS = {
     "starve_nw": 1.0,  "starve_nl": 1.0,
     "starve_pw": 2.0,  "starve_pl": 1.0,
@@ -58,10 +54,10 @@ def build(**params):
     first = _inverters(p)
     base = max(c.params["tracks"]["vss"] for c in first)
     csin, csip = _inverters(p, base)
-    for cell, slots in ((csin, SLOTS_N), (csip, SLOTS_P)):
-        if [cell.params["tracks"][net] for net in slots] != [base + i * TRACK_PITCH for i in range(6)]:
-            raise ParameterError(f"delay_line: {cell.name} tracks are not on the shared slots")
-    slot = [base + i * TRACK_PITCH for i in range(6)]
+    rows_n, rows_p = csin.params["tracks"], csip.params["tracks"]
+    for supply in ("vss", "vdd"):
+        if rows_n[supply] != rows_p[supply]:
+            raise ParameterError(f"delay_line: the {supply} tracks of the two inverters differ in height")
 
     line = Cell("delay_line", list(PORTS))
     line.params.update(p)
@@ -107,7 +103,7 @@ def build(**params):
 
     # supplies through every gap
     for edge in gaps:
-        for y, net in ((slot[0], "vss"), (slot[5], "vdd")):
+        for y, net in ((rows_n["vss"], "vss"), (rows_n["vdd"], "vdd")):
             track(net, y, edge, edge + GAP)
 
     # gap drops; each gap i sits left of cell i
@@ -118,44 +114,45 @@ def build(**params):
         centre = gaps[2 * index + 1]
         east = gaps[2 * index + 2]
 
-        # bias of the CSIn cell, and the stage input arriving from the left
+        # bias of the CSIn cell
         x = west + FAR
-        track("vcn", slot[1], x - PAD, west + GAP)
-        drop("vcn", x, slot[1], vcn_y)
-        drops.append(Stub("vcn", x, vcn_y - PAD, slot[1] + PAD))
+        track("vcn", rows_n["bias"], x - PAD, west + GAP)
+        drop("vcn", x, rows_n["bias"], vcn_y)
+        drops.append(Stub("vcn", x, vcn_y - PAD, rows_n["bias"] + PAD))
 
         # CSIn output across to the CSIp input
         x = centre + NEAR
-        track(middle, slot[4], centre, x + PAD)
-        track(middle, slot[1], x - PAD, centre + GAP)
-        drop(middle, x, slot[4], slot[1])
+        track(middle, rows_n["out"], centre, x + PAD)
+        track(middle, rows_p["in"], x - PAD, centre + GAP)
+        drop(middle, x, rows_n["out"], rows_p["in"])
 
         # bias of the CSIp cell
         x = centre + FAR
-        track("vcp", slot[4], x - PAD, centre + GAP)
-        drop("vcp", x, slot[4], vcp_y)
-        drops.append(Stub("vcp", x, vcp_y - PAD, slot[4] + PAD))
+        track("vcp", rows_p["bias"], x - PAD, centre + GAP)
+        drop("vcp", x, rows_p["bias"], vcp_y)
+        drops.append(Stub("vcp", x, vcp_y - PAD, rows_p["bias"] + PAD))
 
         # stage output to the next input and down to its varactor gate
         x = output_x[index]
-        top = slot[3] if index < STAGES - 1 else slot[2]
-        track(after, slot[2], east, x + PAD)
-        if index < STAGES - 1:
-            track(after, slot[3], x - PAD, east + GAP)
-            via(x, slot[2])
+        last = index == STAGES - 1
+        top = rows_p["out"] if last else max(rows_p["out"], rows_n["in"])
+        track(after, rows_p["out"], east, x + PAD)
+        via(x, rows_p["out"])
+        if not last:
+            track(after, rows_n["in"], x - PAD, east + GAP)
+            via(x, rows_n["in"])
         line.rect("met1", x - STRAP_HALF, gate_y[f"g{index}"], x + STRAP_HALF, top + PAD, after)
-        via(x, top)
-        drops.append(Stub(after, x, gate_y[f"g{index}"] - PAD, slot[3] + PAD))
+        drops.append(Stub(after, x, gate_y[f"g{index}"] - PAD, top + PAD))
 
     # vdd down to the bank at the left end
     vdd_x = gaps[0] + NEAR
-    track("vdd", slot[5], vdd_x - PAD, gaps[0] + GAP)
-    drop("vdd", vdd_x, slot[5], gate_y["vdd"])
+    track("vdd", rows_n["vdd"], vdd_x - PAD, gaps[0] + GAP)
+    drop("vdd", vdd_x, rows_n["vdd"], gate_y["vdd"])
 
     # bank below, its gate risers meeting the drops
     gate_net = {f"g{i}": stage_nets(i)[2] for i in range(STAGES)}
     straps = [Stub(gate_net.get(t.net, t.net), t.x, bank_dy - t.y1, bank_dy - t.y0) for t in bank.params["stubs"]]
-    vdd_drop = Stub("vdd", vdd_x, gate_y["vdd"] - PAD, slot[5] + PAD)
+    vdd_drop = Stub("vdd", vdd_x, gate_y["vdd"] - PAD, rows_n["vdd"] + PAD)
     if clashes(drops + [vdd_drop], straps):
         raise ParameterError("delay_line: a varactor strap meets a drop from the row")
     line.place(bank, "bank", 0, bank_dy, {"vdd": "vdd", **gate_net, **{a: a for a in NODES}}, mirror=True)
@@ -167,10 +164,10 @@ def build(**params):
 
     # ports
     n_left = gaps[0] + GAP
-    line.pin("vss", track("vss", slot[0], n_left, n_left + PIN))
-    line.pin("vdd", track("vdd", slot[5], n_left, n_left + PIN))
-    line.pin("in", track("in", slot[3], n_left, n_left + PIN))
-    line.pin("out", track("out", slot[2], gaps[-1] - PIN, gaps[-1]))
+    line.pin("vss", track("vss", rows_n["vss"], n_left, n_left + PIN))
+    line.pin("vdd", track("vdd", rows_n["vdd"], n_left, n_left + PIN))
+    line.pin("in", track("in", rows_n["in"], n_left, n_left + PIN))
+    line.pin("out", track("out", rows_p["out"], gaps[-1] - PIN, gaps[-1]))
     line.pin("vcn", track("vcn", vcn_y, ends[0], ends[0] + PIN))
     line.pin("vcp", track("vcp", vcp_y, ends[0], ends[0] + PIN))
     for node in NODES:

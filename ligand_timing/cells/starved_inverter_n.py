@@ -21,7 +21,7 @@ def build(base=None, **params):
     pmos = [
         Spec("M2p", "pfet_01v8_lvt", p["switch_pw"], p["switch_pl"], d="out", g="in", s="vdd"),
     ]
-    tracks = ["vss", "bias", "tail", "in", "out", "vdd"]
+    tracks = ["vss", "in", "bias", "tail", "out", "vdd"]
     reach = {"in": "left", "bias": "left", "out": "right"}
     cell = two_row_cell("starved_inverter_n", PORTS, nmos, pmos, tracks, base=base, reach=reach)
     cell.params.update(p)

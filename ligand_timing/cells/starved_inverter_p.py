@@ -21,7 +21,7 @@ def build(base=None, **params):
         Spec("M0p", "pfet_01v8_lvt", p["starve_w"], p["starve_l"], d="head", g="bias", s="vdd"),
         Spec("M1p", "pfet_01v8_lvt", p["switch_pw"], p["switch_pl"], d="out", g="in", s="head"),
     ]
-    tracks = ["vss", "in", "out", "head", "bias", "vdd"]
+    tracks = ["vss", "in", "head", "bias", "out", "vdd"]
     reach = {"in": "left", "bias": "left", "out": "right"}
     cell = two_row_cell("starved_inverter_p", PORTS, nmos, pmos, tracks, base=base, reach=reach)
     cell.params.update(p)

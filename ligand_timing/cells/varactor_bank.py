@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # varactor_bank.py   Nine pMOS varactors in one n-well
 # ---------------------------------------------------------------------------
-from ..devices import riser_offset
+from ..devices import RISER_X
 from ..rows import Spec, two_row_cell
 from ..tech import ParameterError
 
@@ -18,13 +18,12 @@ def build(risers=None, **params):
     p = {**DEFAULTS, **params}
     if risers is not None and len(risers) != len(GATES):
         raise ParameterError(f"varactor_bank: {len(risers)} riser positions for {len(GATES)} varactors")
-    offset = riser_offset(p["var_l"])
 
     # the end varactors are dummies with their node on vdd
     pmos = []
     for index, gate in enumerate(GATES):
         node = NODES[index - 1] if 0 < index <= TRIMMED else "vdd"
-        x = None if risers is None else risers[index] - offset
+        x = None if risers is None else risers[index] - RISER_X
         pmos.append(Spec(f"V{index}", "pfet_01v8_lvt", p["var_w"], p["var_l"], d=node, g=gate, s=node, x=x))
 
     # gate row farthest from the varactors, so that lines coming down to it
