@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views test pytest signoff guard-ring sizes clean
+.PHONY: all install build views extract test pytest signoff guard-ring sizes characterise compare clean
 
 all: install views
 
@@ -27,12 +27,17 @@ views: build
 	mkdir -p netlist
 	cp build/netlist/*.spice netlist/
 
+extract: build/extracted/delay_line.spice
+
+build/extracted/delay_line.spice: build/.stamp
+	signoff extract $(CONFIG) delay_line
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test: pytest signoff
 
-pytest: build
+pytest: build extract
 	$(PYTHON) -m pytest -q
 
 signoff: build
@@ -47,6 +52,16 @@ guard-ring: build
 
 sizes:
 	$(PYTHON) -m ligand_timing.checks.device_sizes
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+# Both rewrite committed results from the extracted line.
+characterise: build extract
+	$(PYTHON) -m ligand_timing.model.characterise --extracted build/extracted/delay_line.spice
+
+compare: extract
+	$(PYTHON) -m ligand_timing.model.compare --output doc/model_vs_ngspice.csv
 
 clean:
 	rm -rf build

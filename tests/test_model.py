@@ -352,3 +352,16 @@ def test_ngspice_failures_are_not_passed(tmp_path):
         patch.setattr(characterise, "EXPECTED", expected)
         with pytest.raises(characterise.CharacterisationError, match="never_printed"):
             characterise.run_deck("operating_point", good, views, varactor)
+
+
+# ---------------------------------------------------------------------------
+# Varactor share factor
+# ---------------------------------------------------------------------------
+def test_varactor_share_factor(stage):
+    # tdp(0) = 66 - 1.5 x 0.6 x 6 fF / 200 nA = 66 - 27 = 39 ns
+    own = replace(stage, eta_v=0.5)
+    assert math.isclose(delay.tdp(own, 1), 66e-9, rel_tol=1e-9)
+    assert math.isclose(delay.tdp(own, 0), 39e-9, rel_tol=1e-9)
+    assert math.isclose(delay.tdp(replace(stage, eta_v=stage.eta_p), 0), delay.tdp(stage, 0), rel_tol=1e-12)
+    with pytest.raises(ValueError):
+        delay.checked(replace(stage, eta_v=-1.0))

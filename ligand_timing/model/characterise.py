@@ -230,6 +230,7 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device)
         cl1=cl1_line, cl2=cl2_line, cvar_on=var["cvar_on"], cvar_off=var["cvar_off"],
         nu_n=nu_n, nu_p=nu_p,
         eta_n=chain["tdn"] / chain["tsn"] - 1, eta_p=chain["tdp"] / chain["tsp"] - 1,
+        eta_v=(chain["tdp"] - chain["tdp0"]) * op["idp"] / (nu_p * (var["cvar_on"] - var["cvar_off"])) - 1,
         sigma_tdn=sigma_idn, sigma_tdp=math.sqrt(sigma_idp ** 2 + (VARACTOR_SIGMA * share) ** 2),
         N=STAGES, sigma_cvar=VARACTOR_SIGMA, var_w=device.w * 1e-9, var_l=device.l * 1e-9, temp=temp))
 

@@ -57,6 +57,7 @@ class Stage:
     temp: float = 27.0
     alpha_n: float = None
     alpha_p: float = None
+    eta_v: float = None  # shape factor of the varactor's share; None takes eta_p
 
     def cvar(self, bit):
         return self.cvar_on if bit else self.cvar_off
@@ -66,7 +67,7 @@ class Stage:
         return self.alpha_n is not None and self.alpha_p is not None
 
 
-OPTIONAL = ("var_w", "var_l", "alpha_n", "alpha_p")
+OPTIONAL = ("var_w", "var_l", "alpha_n", "alpha_p", "eta_v")
 POSITIVE = ("vdd", "idn", "idp", "gm_id_n", "gm_id_p", "cl1", "cl2", "cvar_on", "cvar_off", "nu_n", "nu_p")
 
 
@@ -81,7 +82,7 @@ def checked(stage):
     for name in POSITIVE:
         if getattr(stage, name) <= 0:
             raise ValueError(f"{name} must be positive, not {getattr(stage, name)}")
-    if stage.eta_n <= -1 or stage.eta_p <= -1:
+    if stage.eta_n <= -1 or stage.eta_p <= -1 or (stage.eta_v is not None and stage.eta_v <= -1):
         raise ValueError("eta must stay above -1")
     if min(stage.sigma_tdn, stage.sigma_tdp, stage.sigma_cvar) < 0:
         raise ValueError("a sigma is negative")
@@ -122,7 +123,12 @@ def tdn(stage):
 
 
 def tdp(stage, bit):
-    return (1 + stage.eta_p) * tsp(stage, bit)
+    """(1 + eta_p) tsp at bit 1. A cleared bit takes its varactor's share off
+    with its own factor eta_v, because the input edge sets part of the CSIp
+    delay and that part does not scale with the load."""
+    eta_v = stage.eta_p if stage.eta_v is None else stage.eta_v
+    cleared = stage.nu_p * (stage.cvar(1) - stage.cvar(bit)) / stage.idp
+    return (1 + stage.eta_p) * tsp(stage, 1) - (1 + eta_v) * cleared
 
 
 def dummy_delay(stage):
@@ -225,16 +231,14 @@ def margin_eq7(stage, vres=VRES, zeta=ZETA, kmis=1.0, knoise=1.0):
 
     Negative means eq. 7 as the paper writes it is not met.
     """
-    delta_c = stage.cvar_on - stage.cvar_off
-    one = (1 + stage.eta_p) * stage.nu_p * delta_c / stage.idp
+    one = tdp(stage, 1) - tdp(stage, 0)
     return gain(stage, 1) * vres - one - zeta * math.sqrt(variance_difference(stage, 1, kmis, knoise))
 
 
 def range_eq8(stage, zeta=ZETA, kmis=1.0, knoise=1.0):
     """|Vos max| of eq. 8 (V): all N varactors of the slower line cleared."""
     n = stage.N
-    delta_c = stage.cvar_on - stage.cvar_off
-    shift = (1 + stage.eta_p) * stage.nu_p * n * delta_c / stage.idp
+    shift = n * (tdp(stage, 1) - tdp(stage, 0))
     sigma = math.sqrt(variance_difference(stage, n, kmis, knoise))
     return (shift - zeta * sigma) / gain(stage, n)
 

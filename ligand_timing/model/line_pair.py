@@ -1,0 +1,286 @@
+# ---------------------------------------------------------------------------
+# line_pair.py   ngspice runner for the VCDL+ and VCDL- pair
+# ---------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells.varactor_bank import TRIMMED
+from ..corners import corners, model_library
+
+SEED_BASE   = 1000
+WORKERS     = 4
+GAIN_INPUT  = 0.002
+CLOCK_DELAY = 10e-9
+CLOCK_RISE  = 1e-9
+# A step is about 1 ns of delay at ff and about 40 ns at ss, so the largest
+# time step stays a tenth or less of it at every corner.
+MAX_STEP    = {"tt": 0.1e-9, "ff": 0.1e-9, "ss": 0.4e-9}
+RUN_LIMIT   = 4 * 3600
+
+TAG = "line_pair"
+FAILURE = re.compile(r"error|fatal|abort|not positive|could not find|failed|singular|"
+                     r"too small|no such|unknown|undefined|cannot|can't", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+DELAY_LINE = re.compile(rf"^{TAG} delay (\S+) ({NUMBER}) ({NUMBER})\s*$")
+POWER_LINE = re.compile(rf"^{TAG} power (low|high) ({NUMBER})\s*$")
+END_LINE = f"{TAG} end"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Settings and results
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Setting:
+    plus: int = 0
+    minus: int = 0
+    input: float = 0.0
+
+    @property
+    def name(self):
+        return f"p{self.plus}n{self.minus}i{round(self.input * 1e6)}u"
+
+
+def sweep(clears=range(TRIMMED + 1), gain_input=GAIN_INPUT):
+    """VCDL+ cleared by each x with VCDL- at all ones, at 0 and at the gain input."""
+    settings = []
+    for x in clears:
+        settings.append(Setting(x, 0, 0.0))
+        if x < TRIMMED:
+            settings.append(Setting(x, 0, gain_input))
+    return settings
+
+
+@dataclass
+class PairRun:
+    corner: str
+    sample: object
+    delays: dict
+    power: dict = field(default_factory=dict)
+    gain_input: float = GAIN_INPUT
+
+    def delay(self, plus=0, minus=0, input=0.0):
+        key = Setting(plus, minus, input).name
+        if key not in self.delays:
+            raise KeyError(f"{self.corner} sample {self.sample}: setting {key} was not run")
+        return self.delays[key]
+
+    def difference(self, plus=0, minus=0, input=0.0):
+        tdp, tdn = self.delay(plus, minus, input)
+        return tdp - tdn
+
+    def gain(self, plus=0, minus=0):
+        """Change of Td+ - Td- per volt of input (s/V)."""
+        low = self.difference(plus, minus, 0.0)
+        high = self.difference(plus, minus, self.gain_input)
+        return (high - low) / self.gain_input
+
+    def offset(self):
+        """Delay difference at all ones, referred to the input (V)."""
+        return self.difference() / self.gain()
+
+    def step(self, x):
+        """Input-referred step of VCDL+ from x to x + 1 cleared bits (V)."""
+        return step_of(self.delay(x)[0], self.delay(x + 1)[0], self.gain(x))
+
+    def steps(self):
+        return [self.step(x) for x in range(TRIMMED)]
+
+    def leakage(self):
+        if set(self.power) != {"low", "high"}:
+            raise RunError(f"{self.corner} sample {self.sample}: leakage was not run")
+        return (self.power["low"] + self.power["high"]) / 2
+
+
+def step_of(slower, faster, gain):
+    if gain <= 0:
+        raise RunError(f"gain {gain:.4g} s/V is not positive")
+    return (slower - faster) / gain
+
+
+def pick_steps(steps):
+    """(x, step) of the largest and of the smallest step."""
+    if not steps:
+        raise ValueError("no step to pick from")
+    indexed = list(enumerate(steps))
+    return max(indexed, key=lambda item: item[1]), min(indexed, key=lambda item: item[1])
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None, temp=None):
+    process, corner_vdd, corner_temp = corners()[corner]
+    vdd = corner_vdd if vdd is None else vdd
+    temp = corner_temp if temp is None else temp
+    half = vdd / 2
+    section = process if seed is None else f"{process}_mm"
+    bits = [f"ap{i}" for i in range(TRIMMED)] + [f"an{i}" for i in range(TRIMMED)]
+
+    lines = [f"* line pair at {corner}{'' if seed is None else f' with mismatch seed {seed}'}"]
+
+    # ngspice takes the seed of every AGAUSS draw from .options only; rndseed
+    # in .spiceinit leaves the draws to the process id
+    if seed is not None:
+        lines.append(f".options seed={seed}")
+    lines += [f".lib {model_library()} {section}",
+              f".temp {temp}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += ["",
+              "* supplies, inputs and clock",
+              f"vsup vdd 0 {vdd}",
+              "vgnd vss 0 0",
+              f"vinp inp 0 {half}",
+              f"vinn inn 0 {half}",
+              f"vclk clk base pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} 1 2)",
+              "vbase base 0 0"]
+    lines += [f"v{bit} {bit} 0 {vdd}" for bit in bits]
+    lines += ["",
+              "* lines",
+              f"xplus vdd vss clk outp inp inn {' '.join(bits[:TRIMMED])} delay_line",
+              f"xminus vdd vss clk outn inn inp {' '.join(bits[TRIMMED:])} delay_line",
+              "",
+              ".control"]
+
+    # static supply power, words all ones
+    if leakage:
+        supplies = ["vsup", *(f"v{bit}" for bit in bits)]
+        drawn = " + ".join(f"v({name[1:] if name != 'vsup' else 'vdd'})*i({name})" for name in supplies)
+        for state, level in (("low", 0), ("high", vdd)):
+            lines += [f"alter vbase dc={level}",
+                      "op",
+                      f"let drawn = -({drawn})",
+                      f"echo \"{TAG} power {state} $&drawn\"",
+                      "destroy all"]
+        lines.append("alter vbase dc=0")
+
+    # one transient per setting, halted once both outputs are high; the
+    # window only bounds a line that never crosses, which the measures catch
+    lines.append("save v(clk) v(outp) v(outn)")
+    for setting in settings:
+        if not 0 <= setting.plus <= TRIMMED or not 0 <= setting.minus <= TRIMMED:
+            raise ValueError(f"{setting.name}: a word clears 0 to {TRIMMED} bits")
+        lines += [f"* {setting.name}",
+                  f"alter vinp dc={half + setting.input / 2:.9g}",
+                  f"alter vinn dc={half - setting.input / 2:.9g}"]
+        for i in range(TRIMMED):
+            lines.append(f"alter vap{i} dc={0 if i < setting.plus else vdd}")
+            lines.append(f"alter van{i} dc={0 if i < setting.minus else vdd}")
+        lines += [f"stop when v(outp) > {0.9 * vdd:.4g} when v(outn) > {0.9 * vdd:.4g}",
+                  f"tran {MAX_STEP[corner]:.3g} {window:.6g} 0 {MAX_STEP[corner]:.3g}",
+                  "delete all",
+                  f"meas tran tdp trig v(clk) val={half} rise=1 targ v(outp) val={half} rise=1",
+                  f"meas tran tdn trig v(clk) val={half} rise=1 targ v(outn) val={half} rise=1",
+                  f"echo \"{TAG} delay {setting.name} $&tdp $&tdn\"",
+                  "destroy all"]
+    lines += [f"echo \"{END_LINE}\"", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+def parse(text, settings, leakage=False):
+    """Delays by setting name and static power by clock state; raises on anything unexpected."""
+    delays, power = {}, {}
+    ended = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith(TAG):
+            if FAILURE.search(line):
+                raise RunError(f"ngspice: {line}")
+            continue
+        if line == END_LINE:
+            ended = True
+            continue
+        if match := DELAY_LINE.match(line):
+            name, tdp, tdn = match.group(1), float(match.group(2)), float(match.group(3))
+            if name in delays:
+                raise RunError(f"setting {name} reported twice")
+            if not (0 < tdp and 0 < tdn):
+                raise RunError(f"setting {name}: delay not positive ({tdp}, {tdn})")
+            delays[name] = (tdp, tdn)
+        elif match := POWER_LINE.match(line):
+            power[match.group(1)] = float(match.group(2))
+        else:
+            raise RunError(f"unparsed line: {line}")
+
+    missing = [s.name for s in settings if s.name not in delays]
+    if missing:
+        raise RunError(f"no crossing reported for {', '.join(missing)}")
+    extra = set(delays) - {s.name for s in settings}
+    if extra:
+        raise RunError(f"unexpected settings {', '.join(sorted(extra))}")
+    if leakage and set(power) != {"low", "high"}:
+        raise RunError("static power was not reported for both clock states")
+    if not ended:
+        raise RunError("ngspice stopped before the end of the control block")
+    return delays, power
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Job:
+    netlists: tuple
+    corner: str
+    window: float
+    settings: tuple
+    sample: object = None
+    leakage: bool = False
+    gain_input: float = GAIN_INPUT
+
+    @property
+    def seed(self):
+        return None if self.sample is None else SEED_BASE + self.sample
+
+
+def run(job, keep=None):
+    """One ngspice process for one corner and sample; keep names a folder for deck and log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RunError("ngspice is not on PATH")
+    text = deck(job.netlists, job.corner, job.window, job.settings, job.seed, job.leakage)
+    label = f"{job.corner}_{'nominal' if job.sample is None else f's{job.sample}'}"
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(keep) if keep else Path(scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        path = folder / f"{label}.sp"
+        path.write_text(text)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            result = subprocess.run([ngspice, "-b", path.name], capture_output=True, text=True,
+                                    cwd=folder, env=env, timeout=RUN_LIMIT)
+        except subprocess.TimeoutExpired as error:
+            raise RunError(f"{label}: ngspice ran past the guard of {RUN_LIMIT} s") from error
+        output = result.stdout + result.stderr
+        (folder / f"{label}.log").write_text(output)
+    if result.returncode != 0:
+        raise RunError(f"{label}: ngspice exited {result.returncode}")
+    try:
+        delays, power = parse(output, job.settings, job.leakage)
+    except RunError as error:
+        raise RunError(f"{label}: {error}") from error
+    return PairRun(job.corner, job.sample, delays, power, job.gain_input)
+
+
+def run_all(jobs, workers=WORKERS, keep=None):
+    """Runs jobs at most workers at a time, in order of the list; the first failure raises."""
+    workers = max(1, min(workers, WORKERS))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, job, keep) for job in jobs]
+        return [future.result() for future in futures]

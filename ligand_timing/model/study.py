@@ -1,0 +1,312 @@
+# ---------------------------------------------------------------------------
+# study.py   Offset sizing study on the extracted line pair
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import shutil
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from .. import netlist
+from ..cells import delay_line, starved_inverter_n, starved_inverter_p, varactor_bank
+from ..checks import device_sizes
+from . import line_pair
+from .line_pair import GAIN_INPUT, Job, PairRun, Setting, pick_steps, sweep
+
+CORNERS       = ("tt", "ss", "ff")
+SAMPLES       = 40
+CELLS         = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line")
+LIMITS        = "signoff/octd_comparator.limits.toml"
+PROBE_WINDOW  = 40e-6
+WINDOW_MARGIN = 2.0
+CSV_PATH      = Path("doc/sizing_results.csv")
+
+# ---------------------------------------------------------------------------
+# Size sets
+# ---------------------------------------------------------------------------
+STARTING = {"starve_nw": 1.0, "starve_nl": 1.0, "starve_pw": 2.0, "starve_pl": 1.0,
+            "switch_nw": 0.42, "switch_nl": 1.5, "switch_pw": 0.42, "switch_pl": 1.5,
+            "var_w": 1.0, "var_l": 1.0}
+
+SETS = {
+    "start":  {},
+    "middle": {"starve_nw": 2.0, "starve_nl": 2.0, "starve_pw": 4.0, "starve_pl": 2.0,
+               "switch_nw": 1.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 1.0},
+    "large":  {"starve_nw": 4.0, "starve_nl": 2.0, "starve_pw": 8.0, "starve_pl": 2.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+    "fast":   {"starve_nw": 6.0, "starve_nl": 2.0, "starve_pw": 12.0, "starve_pl": 2.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+}
+
+# ---------------------------------------------------------------------------
+# Budgets
+# ---------------------------------------------------------------------------
+STEP_FF_MAX = 1.8e-3
+RANGE_MIN   = 6.5e-3
+STEP_RATIO  = 1.35
+LINE_SS_MAX = 3e-6
+LEAKAGE_FF  = 100e-9
+
+
+def sizes_of(name):
+    return {**STARTING, **SETS[name]}
+
+
+# ---------------------------------------------------------------------------
+# Views and extraction
+# ---------------------------------------------------------------------------
+def build_views(sizes, folder):
+    """GDS and SPICE of the line and its children for one size set."""
+    folder = Path(folder)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
+    switches = {k: sizes[k] for k in ("switch_nw", "switch_nl", "switch_pw", "switch_pl")}
+    cells = {
+        "starved_inverter_n": starved_inverter_n.build(starve_w=sizes["starve_nw"], starve_l=sizes["starve_nl"],
+                                                       **switches),
+        "starved_inverter_p": starved_inverter_p.build(starve_w=sizes["starve_pw"], starve_l=sizes["starve_pl"],
+                                                       **switches),
+        "varactor_bank":      varactor_bank.build(var_w=sizes["var_w"], var_l=sizes["var_l"]),
+        "delay_line":         delay_line.build(**sizes),
+    }
+    for name, cell in cells.items():
+        cell.write_gds(folder / "gds" / f"{name}.gds")
+        netlist.write(cell, folder / "netlist" / f"{name}.spice")
+    return cells
+
+
+def configuration(name, folder):
+    path = Path(folder) / "study.toml"
+    path.write_text("\n".join([
+        "# ---------------------------------------------------------------------------",
+        f"# study.toml   Sign-off of the {name} size set",
+        "# ---------------------------------------------------------------------------",
+        f'include = "{LIMITS}"',
+        f'name    = "study-{name}"',
+        "",
+        "[library]",
+        f"cells     = [{', '.join(f'{chr(34)}{cell}{chr(34)}' for cell in CELLS)}]",
+        f'layout    = "{folder}/gds/{{cell}}.gds"',
+        f'schematic = "{folder}/netlist/{{cell}}.spice"',
+        ""]))
+    return path
+
+
+def signoff(*arguments):
+    result = subprocess.run(["signoff", *map(str, arguments)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff {' '.join(map(str, arguments))} exited {result.returncode}:\n{output[-3000:]}")
+    return output
+
+
+def prepare(name, root):
+    """Views, operating point of every size, DRC, LVS and extraction of one set."""
+    folder = Path(root) / name
+    extracted = folder / "extracted" / "delay_line.spice"
+    if extracted.is_file():
+        return extracted
+    sizes = sizes_of(name)
+    cells = build_views(sizes, folder)
+
+    failures = device_sizes.check(device_sizes.sizes_of(cells.values()))
+    if failures:
+        raise RuntimeError(f"{name}: device sizes fail\n" + "\n".join(failures))
+
+    config = configuration(name, folder)
+    verdict = signoff("run", config, "--only", "drc,lvs").strip().splitlines()[-1]
+    if "FAIL" in verdict or "ERROR" in verdict:
+        raise RuntimeError(f"{name}: drc and lvs gave {verdict}")
+    (folder / "signoff.txt").write_text(verdict + "\n")
+
+    # signoff writes every extraction to one path, so sets are extracted one at a time
+    signoff("extract", config, "delay_line")
+    extracted.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path("build/extracted/delay_line.spice"), extracted)
+    return extracted
+
+
+# ---------------------------------------------------------------------------
+# Cached runs
+# ---------------------------------------------------------------------------
+def save(run, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": run.corner, "sample": run.sample, "delays": run.delays,
+                                "power": run.power, "gain_input": run.gain_input}, indent=1))
+
+
+def load(path):
+    data = json.loads(path.read_text())
+    delays = {key: tuple(value) for key, value in data["delays"].items()}
+    return PairRun(data["corner"], data["sample"], delays, data["power"], data["gain_input"])
+
+
+def cached(jobs, folder):
+    """Runs only the jobs without a cached result, four at a time, and returns all results."""
+    def path_of(job):
+        label = "nominal" if job.sample is None else f"s{job.sample:03d}"
+        return Path(folder) / "runs" / f"{job.corner}_{label}.json"
+
+    # each result is cached as it lands, so an interrupted set resumes
+    todo = [job for job in jobs if not path_of(job).is_file()]
+    if todo:
+        with ThreadPoolExecutor(max_workers=line_pair.WORKERS) as pool:
+            futures = {pool.submit(line_pair.run, job, Path(folder) / "logs"): job for job in todo}
+            for future in as_completed(futures):
+                save(future.result(), path_of(futures[future]))
+    return {(job.corner, job.sample): load(path_of(job)) for job in jobs}
+
+
+def window_of(extracted, folder):
+    """Window from the ss line at all ones, with margin for a doubled varactor."""
+    probe = Job((str(extracted),), "ss", PROBE_WINDOW, (Setting(),))
+    ss = cached([probe], Path(folder) / "probe")[("ss", None)]
+    return WINDOW_MARGIN * max(ss.delay())
+
+
+def study_set(name, root, samples=SAMPLES):
+    folder = Path(root) / name
+    extracted = prepare(name, root)
+    window = window_of(extracted, folder)
+    netlists = (str(extracted),)
+
+    # ff nominal first, because the ff samples add the step of its largest bit
+    ff = cached([Job(netlists, "ff", window, tuple(sweep()), None, True)], folder)[("ff", None)]
+    (x_ff, _), _ = pick_steps(ff.steps())
+    ff_settings = {Setting(), Setting(0, 0, GAIN_INPUT),
+                   Setting(x_ff), Setting(x_ff + 1), Setting(x_ff, 0, GAIN_INPUT)}
+
+    # slowest runs first
+    jobs = [Job(netlists, corner, window, tuple(sweep())) for corner in ("ss", "tt")]
+    for corner in ("ss", "tt", "ff"):
+        settings = ff_settings if corner == "ff" else {Setting(), Setting(0, 0, GAIN_INPUT)}
+        settings = tuple(sorted(settings, key=lambda s: (s.plus, s.minus, s.input)))
+        jobs += [Job(netlists, corner, window, settings, k) for k in range(samples)]
+    results = cached(jobs, folder)
+    results[("ff", None)] = ff
+    nominal = {key: run for key, run in results.items() if key[1] is None}
+    mismatch = {key: run for key, run in results.items() if key[1] is not None}
+    return summarise(name, window, nominal, mismatch, samples, x_ff)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def summarise(name, window, nominal, mismatch, samples, x_ff):
+    sizes = sizes_of(name)
+    rows = []
+    all_steps = []
+    for corner in CORNERS:
+        run = nominal[(corner, None)]
+        steps = run.steps()
+        all_steps += steps
+        (x_big, big), (x_small, small) = pick_steps(steps)
+        offsets = [mismatch[(corner, k)].offset() for k in range(samples)]
+        sigma = statistics.stdev(offsets)
+        row = {
+            "set": name, "corner": corner,
+            "starve_n_um": f"{sizes['starve_nw']:g}x{sizes['starve_nl']:g}",
+            "starve_p_um": f"{sizes['starve_pw']:g}x{sizes['starve_pl']:g}",
+            "switch_n_um": f"{sizes['switch_nw']:g}x{sizes['switch_nl']:g}",
+            "switch_p_um": f"{sizes['switch_pw']:g}x{sizes['switch_pl']:g}",
+            "varactor_um": f"{sizes['var_w']:g}x{sizes['var_l']:g}",
+            "line_delay_ns": run.delay()[0] * 1e9,
+            "gain_ns_per_mv": run.gain() * 1e6,
+            "step_max_mv": big * 1e3, "step_max_x": x_big,
+            "step_min_mv": small * 1e3, "step_min_x": x_small,
+            "range_mv": sum(steps) * 1e3,
+            "samples": samples,
+            "offset_mean_mv": statistics.fmean(offsets) * 1e3,
+            "offset_sigma_mv": sigma * 1e3,
+            "offset_worst_mv": max(abs(o) for o in offsets) * 1e3,
+            "range_less_3sigma_mv": (sum(steps) - 3 * sigma) * 1e3,
+            "step_ff_worst_mv": "", "leakage_low_nw": "", "leakage_high_nw": "",
+        }
+        if corner == "ff":
+            sample_steps = [mismatch[("ff", k)].step(x_ff) for k in range(samples)]
+            row["step_ff_worst_mv"] = max(sample_steps) * 1e3
+            row["step_ff_sigma_mv"] = statistics.stdev(sample_steps) * 1e3
+            row["leakage_low_nw"] = run.power["low"] * 1e9
+            row["leakage_high_nw"] = run.power["high"] * 1e9
+        rows.append(row)
+    ratio = max(all_steps) / min(all_steps)
+    for row in rows:
+        row["step_ratio"] = ratio
+        row["window_us"] = window * 1e6
+    return rows
+
+
+def verdict(rows):
+    """Budget misses of one set, as text; an empty list when every budget holds."""
+    by = {row["corner"]: row for row in rows}
+    misses = []
+    ff = by["ff"]
+    if ff["step_ff_worst_mv"] > STEP_FF_MAX * 1e3:
+        misses.append(f"ff step worst of samples {ff['step_ff_worst_mv']:.2f} mV over {STEP_FF_MAX * 1e3:g} mV")
+    for corner, row in by.items():
+        if row["range_less_3sigma_mv"] < RANGE_MIN * 1e3:
+            misses.append(f"{corner} range less 3 sigma {row['range_less_3sigma_mv']:.2f} mV "
+                          f"under {RANGE_MIN * 1e3:g} mV")
+    if ff["step_ratio"] > STEP_RATIO:
+        misses.append(f"step ratio {ff['step_ratio']:.2f} over {STEP_RATIO:g}")
+    if by["ss"]["line_delay_ns"] > LINE_SS_MAX * 1e9:
+        misses.append(f"ss line {by['ss']['line_delay_ns'] / 1e3:.2f} us over {LINE_SS_MAX * 1e6:g} us")
+    leakage = (ff["leakage_low_nw"] + ff["leakage_high_nw"]) / 2
+    if leakage > LEAKAGE_FF * 1e9:
+        misses.append(f"ff leakage {leakage:.1f} nW over {LEAKAGE_FF * 1e9:g} nW")
+    return misses
+
+
+COLUMNS = ["set", "corner", "starve_n_um", "starve_p_um", "switch_n_um", "switch_p_um", "varactor_um",
+           "line_delay_ns", "gain_ns_per_mv", "step_max_mv", "step_max_x", "step_min_mv", "step_min_x",
+           "range_mv", "samples", "offset_mean_mv", "offset_sigma_mv", "offset_worst_mv",
+           "range_less_3sigma_mv", "step_ratio", "step_ff_worst_mv", "step_ff_sigma_mv",
+           "leakage_low_nw", "leakage_high_nw", "window_us"]
+
+
+def write_csv(rows, path, command):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by {command}\n")
+        writer = csv.DictWriter(handle, COLUMNS, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
+                             for key, value in ((k, row.get(k, "")) for k in COLUMNS)})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset sizing study on the extracted line pair.")
+    parser.add_argument("sets", nargs="*", default=list(SETS), help="NAME or NAME:SAMPLES")
+    parser.add_argument("--root", default="build/study")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--csv", default=str(CSV_PATH))
+    args = parser.parse_args(argv)
+    chosen = []
+    for item in args.sets:
+        name, _, count = item.partition(":")
+        if name not in SETS:
+            parser.error(f"unknown set {name}")
+        chosen.append((name, int(count) if count else args.samples))
+
+    rows = []
+    for name, samples in chosen:
+        found = study_set(name, args.root, samples)
+        rows += found
+        misses = verdict(found)
+        print(f"study: {name} {'meets every budget' if not misses else 'misses ' + '; '.join(misses)}",
+              flush=True)
+    command = "python3 -m ligand_timing.model.study " + " ".join(args.sets)
+    if args.samples != SAMPLES:
+        command += f" --samples {args.samples}"
+    write_csv(rows, args.csv, command)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
