@@ -5,6 +5,7 @@ from ..devices import STRAP_HALF
 from ..layout import Cell
 from ..rows import CHANNEL_MARGIN, TRACK_HALF, TRACK_PITCH, Stub, clashes
 from ..tech import RULES as R, ParameterError
+from .. import sizing
 from . import starved_inverter_n, starved_inverter_p, varactor_bank
 
 STAGES = varactor_bank.TRIMMED + 2
@@ -21,13 +22,7 @@ FAR = 950
 PAD = R["via.size"] // 2 + R["via.enclose.end"]
 PIN = 400
 
-DEFAULTS = {
-    "starve_nw": 1.0,  "starve_nl": 1.0,
-    "starve_pw": 2.0,  "starve_pl": 1.0,
-    "switch_nw": 0.42, "switch_nl": 1.5,
-    "switch_pw": 0.42, "switch_pl": 1.5,
-    "var_w":     1.0,  "var_l":     1.0,
-}
+DEFAULTS = sizing.load()
 
 
 def stage_nets(index):

@@ -2,13 +2,15 @@
 # starved_inverter_p.py   Inverter starved from above by a pfet
 # ---------------------------------------------------------------------------
 from ..rows import Spec, two_row_cell
+from .. import sizing
 
 PORTS = ("vdd", "vss", "in", "out", "bias")
 
+SIZES = sizing.load()
 DEFAULTS = {
-    "starve_w": 2.0,   "starve_l": 1.0,
-    "switch_nw": 0.42, "switch_nl": 1.5,
-    "switch_pw": 0.42, "switch_pl": 1.5,
+    "starve_w":  SIZES["starve_pw"], "starve_l":  SIZES["starve_pl"],
+    "switch_nw": SIZES["switch_nw"], "switch_nl": SIZES["switch_nl"],
+    "switch_pw": SIZES["switch_pw"], "switch_pl": SIZES["switch_pl"],
 }
 
 

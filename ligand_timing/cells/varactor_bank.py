@@ -4,13 +4,15 @@
 from ..devices import RISER_X
 from ..rows import Spec, two_row_cell
 from ..tech import ParameterError
+from .. import sizing
 
 TRIMMED = 7
 GATES = [f"g{index}" for index in range(TRIMMED + 2)]
 NODES = [f"a{index}" for index in range(TRIMMED)]
 PORTS = ("vdd", *GATES, *NODES)
 
-DEFAULTS = {"var_w": 1.0, "var_l": 1.0}
+SIZES = sizing.load()
+DEFAULTS = {"var_w": SIZES["var_w"], "var_l": SIZES["var_l"]}
 
 
 def build(risers=None, **params):

@@ -15,6 +15,7 @@ from .. import netlist
 from ..cells import delay_line, starved_inverter_n, starved_inverter_p, varactor_bank
 from ..checks import device_sizes
 from . import line_pair
+from .sets import SETS, sizes_of
 from .line_pair import GAIN_INPUT, Job, PairRun, Setting, pick_steps, sweep
 
 CORNERS       = ("tt", "ss", "ff")
@@ -26,23 +27,6 @@ WINDOW_MARGIN = 2.0
 CSV_PATH      = Path("doc/sizing_results.csv")
 
 # ---------------------------------------------------------------------------
-# Size sets
-# ---------------------------------------------------------------------------
-STARTING = {"starve_nw": 1.0, "starve_nl": 1.0, "starve_pw": 2.0, "starve_pl": 1.0,
-            "switch_nw": 0.42, "switch_nl": 1.5, "switch_pw": 0.42, "switch_pl": 1.5,
-            "var_w": 1.0, "var_l": 1.0}
-
-SETS = {
-    "start":  {},
-    "middle": {"starve_nw": 2.0, "starve_nl": 2.0, "starve_pw": 4.0, "starve_pl": 2.0,
-               "switch_nw": 1.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 1.0},
-    "large":  {"starve_nw": 4.0, "starve_nl": 2.0, "starve_pw": 8.0, "starve_pl": 2.0,
-               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
-    "fast":   {"starve_nw": 6.0, "starve_nl": 2.0, "starve_pw": 12.0, "starve_pl": 2.0,
-               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
-}
-
-# ---------------------------------------------------------------------------
 # Budgets
 # ---------------------------------------------------------------------------
 STEP_FF_MAX = 1.8e-3
@@ -50,10 +34,6 @@ RANGE_MIN   = 6.5e-3
 STEP_RATIO  = 1.35
 LINE_SS_MAX = 3e-6
 LEAKAGE_FF  = 100e-9
-
-
-def sizes_of(name):
-    return {**STARTING, **SETS[name]}
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# sets.py   Size sets of the offset sizing study
+# ---------------------------------------------------------------------------
+import argparse
+import sys
+
+from .. import sizing
+
+STARTING = {"starve_nw": 1.0, "starve_nl": 1.0, "starve_pw": 2.0, "starve_pl": 1.0,
+            "switch_nw": 0.42, "switch_nl": 1.5, "switch_pw": 0.42, "switch_pl": 1.5,
+            "var_w": 1.0, "var_l": 1.0}
+
+SETS = {
+    "start":  {},
+    "middle": {"starve_nw": 2.0, "starve_nl": 2.0, "starve_pw": 4.0, "starve_pl": 2.0,
+               "switch_nw": 1.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 1.0},
+    "large":  {"starve_nw": 4.0, "starve_nl": 2.0, "starve_pw": 8.0, "starve_pl": 2.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+    "fast":   {"starve_nw": 6.0, "starve_nl": 2.0, "starve_pw": 12.0, "starve_pl": 2.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+}
+
+
+def sizes_of(name):
+    return {**STARTING, **SETS[name]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write one size set to the cells' sizing file.")
+    parser.add_argument("set", choices=sorted(SETS))
+    args = parser.parse_args(argv)
+    command = f"python3 -m ligand_timing.model.sets {args.set}"
+    path = sizing.write(sizes_of(args.set), f"set {args.set} of the offset sizing study", command)
+    print(f"sets: wrote the {args.set} sizes to {path.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
