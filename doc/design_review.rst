@@ -37,8 +37,11 @@ parts stay on ``signoff/pending`` until then.
      - Offset sigma budgets per corner, starving devices near ten times the
        starting area and wider switches, sized by the model with the step's
        own spread as eq. 7's statistical term.
-     - Step 2: the recorded mismatch run of the line pair at each corner and
-       the model test against ngspice.
+     - Step 2, built: the offset sizing study (``doc/sizing.rst``, 40
+       samples of the extracted line pair at each corner for six size sets)
+       and ``tests/test_compare.py``, which holds the model's line delay,
+       gain and step to the extracted pair at tt within 25 %. No set meets
+       every budget yet, and the study says by how much each one misses.
    * - R3
      - The hold latch powers up metastable and resolves in about 40 ns, so a
        single-edge bench can see no decision edge on a sound design.
@@ -81,15 +84,20 @@ parts stay on ``signoff/pending`` until then.
      - The model reports eq. 7's margin as written and sizes by the step's
        own spread at ff and eq. 8 at every corner, writing no size where none
        meets both.
-     - Steps 2 and 4: the model test that evaluates both forms at one
-       characterisation and checks the written size against the benches.
+     - Step 2, built: ``ligand_timing/model/delay.py`` reports eq. 7's
+       margin as written and sizes by the step's spread and eq. 8, and
+       ``tests/test_model.py`` evaluates both forms and the budget edges.
+       Step 4: the check of a written size against the step and trim
+       benches.
    * - R9
      - The 0.42 by 1.5 um switches set an offset floor near 1.1 mV that
        larger starving devices can't pass.
      - high
      - The switches grow in width, and the ff power budget carries their
        leakage.
-     - Step 2: the recorded offset sizing study, and the power row at ff.
+     - Step 2, built: the recorded offset sizing study, in which the sets
+       with 2 um switches reach an offset sigma of 0.7 to 1.2 mV at 44 nW of
+       ff leakage. Step 3: the power row at ff.
    * - R10
      - The step window was set at tt, moves by 20 to 25 % with extraction,
        and W = 0.55 um aborts the kit's pfet_01v8_lvt model at ff.
@@ -97,9 +105,11 @@ parts stay on ``signoff/pending`` until then.
      - Budgets hold on extracted figures at their binding corners, the model
        takes CL1 and CL2 from the extracted line, and every drawn size runs
        an operating point at every corner.
-     - Step 1, built: ``tests/test_device_sizes.py`` runs every size of the
-       drawn cells at tt, ss and ff and holds the W = 0.55 um abort as a
-       caught case. Step 2: the model test on the extracted line pair.
+     - Steps 1 and 2, built: ``tests/test_device_sizes.py`` runs every size
+       of the drawn cells at tt, ss and ff and holds the W = 0.55 um abort as
+       a caught case, the characterisation adds the extracted wiring of
+       ``delay_line`` to CL1 and CL2, and ``tests/test_compare.py`` holds the
+       model to the extracted line pair.
 
 2. Cases of the second review
 =============================

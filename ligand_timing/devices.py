@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from .layout import DeviceLine
-from .tech import GRID, RULES as R, ParameterError, check_kit, device, snap_down, to_nm
+from .tech import DEVICES, GRID, RULES as R, ParameterError, check_kit, device, snap_down, to_nm
 
 SD_LENGTH = R["licon.size"] + 2 * R["licon.space.gate"]
 STRAP_HALF = R["mcon.size"] // 2 + R["met1.enclose.mcon.end"]
@@ -52,6 +52,16 @@ def check_mos(kind, w, l, nf=1, kit="sky130"):
     if l_nm < table["lmin"]:
         raise ParameterError(f"{kind}: L = {l} um is under the {table['lmin'] / 1000} um minimum")
     return finger, l_nm
+
+
+def fingers(w, widest=2.0):
+    """Fewest fingers that keep each one at most widest um wide and on the grid."""
+    w_nm, widest_nm = to_nm(w, "W"), to_nm(widest, "widest finger")
+    narrowest = min(table["wmin"] for table in DEVICES.values())
+    for count in range(1, w_nm // narrowest + 1):
+        if w_nm % count == 0 and (w_nm // count) % GRID == 0 and w_nm // count <= widest_nm:
+            return count
+    raise ParameterError(f"W = {w} um does not split into fingers of {widest} um or less")
 
 
 # ---------------------------------------------------------------------------

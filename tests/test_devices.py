@@ -78,3 +78,10 @@ def test_empty_schematic_refused():
 def test_off_grid_shape_refused():
     with pytest.raises(ParameterError, match="off the 5 nm grid"):
         Cell("probe", []).rect("met1", 0, 0, 142, 300)
+
+
+def test_fingers_split_wide_devices():
+    from ligand_timing.devices import fingers
+    assert [fingers(w) for w in (0.42, 2.0, 2.5, 12.0)] == [1, 1, 2, 6]
+    with pytest.raises(ParameterError, match="does not split"):
+        fingers(2.005)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # starved_inverter_n.py   Inverter starved from below by an nfet
 # ---------------------------------------------------------------------------
+from ..devices import fingers
 from ..rows import Spec, two_row_cell
 from .. import sizing
 
@@ -17,7 +18,8 @@ DEFAULTS = {
 def build(base=None, **params):
     p = {**DEFAULTS, **params}
     nmos = [
-        Spec("M0n", "nfet_01v8_lvt", p["starve_w"], p["starve_l"], d="tail", g="bias", s="vss"),
+        Spec("M0n", "nfet_01v8_lvt", p["starve_w"], p["starve_l"], d="tail", g="bias", s="vss",
+             nf=fingers(p["starve_w"])),
         Spec("M1n", "nfet_01v8_lvt", p["switch_nw"], p["switch_nl"], d="out", g="in", s="tail"),
     ]
     pmos = [

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # starved_inverter_p.py   Inverter starved from above by a pfet
 # ---------------------------------------------------------------------------
+from ..devices import fingers
 from ..rows import Spec, two_row_cell
 from .. import sizing
 
@@ -20,7 +21,8 @@ def build(base=None, **params):
         Spec("M2n", "nfet_01v8_lvt", p["switch_nw"], p["switch_nl"], d="out", g="in", s="vss"),
     ]
     pmos = [
-        Spec("M0p", "pfet_01v8_lvt", p["starve_w"], p["starve_l"], d="head", g="bias", s="vdd"),
+        Spec("M0p", "pfet_01v8_lvt", p["starve_w"], p["starve_l"], d="head", g="bias", s="vdd",
+             nf=fingers(p["starve_w"])),
         Spec("M1p", "pfet_01v8_lvt", p["switch_pw"], p["switch_pl"], d="out", g="in", s="head"),
     ]
     tracks = ["vss", "in", "head", "bias", "out", "vdd"]

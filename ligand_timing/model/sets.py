@@ -18,6 +18,22 @@ SETS = {
                "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
     "fast":   {"starve_nw": 6.0, "starve_nl": 2.0, "starve_pw": 12.0, "starve_pl": 2.0,
                "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+    "trimmed": {"starve_nw": 6.0, "starve_nl": 2.0, "starve_pw": 12.0, "starve_pl": 2.0,
+                "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.4},
+    "wide":   {"starve_nw": 9.0, "starve_nl": 3.0, "starve_pw": 18.0, "starve_pl": 3.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.5},
+    "short":  {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.7},
+    "broad":  {"starve_nw": 8.0, "starve_nl": 1.0, "starve_pw": 16.0, "starve_pl": 1.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 2.8},
+    "sized":  {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 3.2},
+    "bigger": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+               "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 3.0, "switch_pl": 1.0, "var_w": 3.4},
+    "long":   {"starve_nw": 9.0, "starve_nl": 1.5, "starve_pw": 18.0, "starve_pl": 1.5,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.0},
+    "longer": {"starve_nw": 9.0, "starve_nl": 1.5, "starve_pw": 18.0, "starve_pl": 1.5,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.4},
 }
 
 
