@@ -68,7 +68,10 @@ def test_command_line_passes_clean_cells(built):
     lines = finished.stdout.splitlines()
     assert len(lines) == 2
     assert all(line.startswith("guard_ring: PASS") for line in lines)
-    assert "2 nfets, 1 pfets in closed rings" in lines[0]
+    cell = starved_inverter_n.build()
+    nfets = sum("nfet" in device.model for device in cell.devices)
+    pfets = sum("pfet" in device.model for device in cell.devices)
+    assert f"{nfets} nfets, {pfets} pfets in closed rings" in lines[0]
 
 
 # ---------------------------------------------------------------------------
@@ -93,7 +96,7 @@ def test_missing_ptap_ring_fails(tmp_path):
     cell.shapes = [shape for shape in cell.shapes if shape not in dropped]
     path = cell.write_gds(tmp_path / "no_ring.gds")
     failures = check(path)
-    assert len(failures) == 2
+    assert len(failures) == sum("nfet" in device.model for device in cell.devices)
     assert all("nfet at" in failure and "no closed ptap ring" in failure for failure in failures)
 
     finished = run(path)

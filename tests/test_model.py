@@ -13,6 +13,7 @@ import pytest
 
 from ligand_timing.cells import starved_inverter_n, starved_inverter_p, varactor_bank
 from ligand_timing.corners import corners, model_library
+from ligand_timing.devices import fingers
 from ligand_timing.model import characterise, delay
 from ligand_timing.model.delay import Stage
 
@@ -299,9 +300,12 @@ def test_characterisation_at_tt_against_an_independent_op(tmp_path):
     data = characterise.characterise(["tt"], views=views, jobs=2)
     found = data["corners"]["tt"]["parameters"]
 
-    # M0n and M1n from the generator's own sizes, not from its SPICE view
+    # M0n and M1n from the generator's own sizes, not from its SPICE view;
+    # M0n is drawn in fingers, and the kit bins a finger by its own width
     process, vdd, temp = corners()["tt"]
     sizes = starved_inverter_n.DEFAULTS
+    count = fingers(sizes["starve_w"])
+    finger = round(sizes["starve_w"] / count, 3)
     deck = "\n".join([
         "independent operating point of M0n",
         f".lib \"{model_library()}\" {process}",
@@ -311,10 +315,12 @@ def test_characterisation_at_tt_against_an_independent_op(tmp_path):
         f"vout out 0 {vdd}",
         f"vbias bias 0 {vdd / 2}",
         f"vbias2 bias2 0 {vdd / 2 + 1e-3}",
-        f"x0 tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['starve_w']} L={sizes['starve_l']}",
+        *(f"x0_{k} tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_l']}"
+          for k in range(count)),
         f"x1 out in tail 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
         f"vout2 out2 0 {vdd}",
-        f"x2 tail2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['starve_w']} L={sizes['starve_l']}",
+        *(f"x2_{k} tail2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_l']}"
+          for k in range(count)),
         f"x3 out2 in tail2 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
         ".control", "set num_threads=1", "op", "let base = -i(vout)", "let raised = -i(vout2)",
         "print base raised", "quit", ".endc", ".end", ""])

@@ -6,6 +6,8 @@ Starving current mismatch over 40 samples
 * loads the mismatch section of the corner (tt_mm, ss_mm, ff_mm). Every
 * instance below draws its own mismatch, so one operating point holds all
 * forty samples. The seed is fixed to keep the samples the same on every run.
+* A starving device drawn in fingers is probed as the sum of its fingers,
+* which the script writes in place of the single probe.
 .option seed=4021
 .include header.spice
 
@@ -64,46 +66,126 @@ xs40 vdd bias sample
 .control
 set num_threads=1
 op
-print @m.xs1.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs1.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs2.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs2.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs3.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs3.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs4.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs4.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs5.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs5.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs6.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs6.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs7.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs7.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs8.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs8.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs9.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs9.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs10.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs10.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs11.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs11.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs12.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs12.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs13.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs13.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs14.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs14.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs15.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs15.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs16.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs16.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs17.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs17.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs18.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs18.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs19.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs19.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs20.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs20.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs21.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs21.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs22.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs22.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs23.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs23.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs24.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs24.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs25.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs25.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs26.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs26.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs27.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs27.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs28.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs28.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs29.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs29.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs30.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs30.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs31.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs31.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs32.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs32.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs33.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs33.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs34.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs34.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs35.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs35.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs36.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs36.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs37.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs37.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs38.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs38.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs39.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs39.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
-print @m.xs40.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs40.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+let n1 = @m.xs1.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = @m.xs1.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n1 p1
+let n2 = @m.xs2.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p2 = @m.xs2.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n2 p2
+let n3 = @m.xs3.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = @m.xs3.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n3 p3
+let n4 = @m.xs4.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p4 = @m.xs4.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n4 p4
+let n5 = @m.xs5.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p5 = @m.xs5.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n5 p5
+let n6 = @m.xs6.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p6 = @m.xs6.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n6 p6
+let n7 = @m.xs7.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p7 = @m.xs7.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n7 p7
+let n8 = @m.xs8.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p8 = @m.xs8.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n8 p8
+let n9 = @m.xs9.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p9 = @m.xs9.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n9 p9
+let n10 = @m.xs10.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p10 = @m.xs10.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n10 p10
+let n11 = @m.xs11.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p11 = @m.xs11.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n11 p11
+let n12 = @m.xs12.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p12 = @m.xs12.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n12 p12
+let n13 = @m.xs13.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p13 = @m.xs13.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n13 p13
+let n14 = @m.xs14.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p14 = @m.xs14.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n14 p14
+let n15 = @m.xs15.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p15 = @m.xs15.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n15 p15
+let n16 = @m.xs16.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p16 = @m.xs16.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n16 p16
+let n17 = @m.xs17.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p17 = @m.xs17.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n17 p17
+let n18 = @m.xs18.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p18 = @m.xs18.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n18 p18
+let n19 = @m.xs19.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p19 = @m.xs19.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n19 p19
+let n20 = @m.xs20.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p20 = @m.xs20.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n20 p20
+let n21 = @m.xs21.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p21 = @m.xs21.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n21 p21
+let n22 = @m.xs22.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p22 = @m.xs22.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n22 p22
+let n23 = @m.xs23.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p23 = @m.xs23.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n23 p23
+let n24 = @m.xs24.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p24 = @m.xs24.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n24 p24
+let n25 = @m.xs25.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p25 = @m.xs25.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n25 p25
+let n26 = @m.xs26.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p26 = @m.xs26.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n26 p26
+let n27 = @m.xs27.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p27 = @m.xs27.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n27 p27
+let n28 = @m.xs28.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p28 = @m.xs28.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n28 p28
+let n29 = @m.xs29.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p29 = @m.xs29.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n29 p29
+let n30 = @m.xs30.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p30 = @m.xs30.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n30 p30
+let n31 = @m.xs31.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p31 = @m.xs31.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n31 p31
+let n32 = @m.xs32.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p32 = @m.xs32.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n32 p32
+let n33 = @m.xs33.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p33 = @m.xs33.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n33 p33
+let n34 = @m.xs34.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p34 = @m.xs34.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n34 p34
+let n35 = @m.xs35.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p35 = @m.xs35.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n35 p35
+let n36 = @m.xs36.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p36 = @m.xs36.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n36 p36
+let n37 = @m.xs37.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p37 = @m.xs37.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n37 p37
+let n38 = @m.xs38.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p38 = @m.xs38.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n38 p38
+let n39 = @m.xs39.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p39 = @m.xs39.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n39 p39
+let n40 = @m.xs40.xn.xm0n.msky130_fd_pr__nfet_01v8_lvt[id]
+let p40 = @m.xs40.xp.xm0p.msky130_fd_pr__pfet_01v8_lvt[id]
+print n40 p40
 quit
 .endc
 .end

@@ -36,7 +36,8 @@ FAILURE = re.compile(r"error|fatal|abort|failed|not positive|no such|not availab
 STOPPED = ("chain", "line")
 EXPECTED_STOP = re.compile(r"^\s*tran simulation interrupted\s*$")
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-SAMPLE = re.compile(r"^@m\.xs(\d+)\.x([np])\.xm0[np]\.\S+\[id\]$")
+SAMPLE = re.compile(r"^([np])(\d+)$")
+PROBE = re.compile(r"@m\.((?:x\w+\.)*)x(\w+)\.m(sky130_fd_pr__\w+)\[(\w+)\]", re.IGNORECASE)
 STAGE_NET = re.compile(r"^(mid|st)([1-9]\d*)(?:__\S*)?$", re.IGNORECASE)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -136,6 +137,23 @@ def header(corner, section, vdd, temp, library):
             + "".join(f".include \"{cell}.spice\"\n" for cell in CELLS))
 
 
+def finger_probes(text, names):
+    """Writes a probe of a device drawn in fingers as the sum of its fingers."""
+    names = {name.lower() for name in names}
+
+    def expanded(match):
+        path, device, model, quantity = match.groups()
+        if device.lower() in names:
+            return match.group(0)
+        parts = sorted((name for name in names if re.fullmatch(rf"{re.escape(device.lower())}_\d+", name)),
+                       key=lambda name: int(name.rsplit("_", 1)[1]))
+        if not parts:
+            raise CharacterisationError(f"no device {device} in the cells' views")
+        return "(" + " + ".join(f"@m.{path}x{part}.m{model}[{quantity}]" for part in parts) + ")"
+
+    return PROBE.sub(expanded, text)
+
+
 def run_deck(deck, head, views, varactor):
     """Runs one deck in a folder of its own and returns the printed values."""
     ngspice = shutil.which("ngspice")
@@ -143,7 +161,8 @@ def run_deck(deck, head, views, varactor):
         raise CharacterisationError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="characterise_") as folder:
         work = Path(folder)
-        shutil.copy(DECKS / f"{deck}.sp", work / f"{deck}.sp")
+        names = [name for cell in CELLS for name in cell_devices(Path(views) / f"{cell}.spice")] + ["V"]
+        (work / f"{deck}.sp").write_text(finger_probes((DECKS / f"{deck}.sp").read_text(), names))
         for cell in CELLS:
             shutil.copy(Path(views) / f"{cell}.spice", work / f"{cell}.spice")
         (work / "header.spice").write_text(head + varactor)
@@ -179,7 +198,7 @@ def mismatch_samples(values):
     for name, value in values.items():
         match = SAMPLE.match(name)
         if match:
-            currents[match.group(2)][int(match.group(1))] = value
+            currents[match.group(1)][int(match.group(2))] = value
     for kind, found in currents.items():
         if sorted(found) != list(range(1, SAMPLES + 1)):
             raise CharacterisationError(f"mismatch: {len(found)} of {SAMPLES} M0{kind} currents were printed")

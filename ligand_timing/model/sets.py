@@ -32,8 +32,10 @@ SETS = {
                "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 3.0, "switch_pl": 1.0, "var_w": 3.4},
     "long":   {"starve_nw": 9.0, "starve_nl": 1.5, "starve_pw": 18.0, "starve_pl": 1.5,
                "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.0},
-    "longer": {"starve_nw": 9.0, "starve_nl": 1.5, "starve_pw": 18.0, "starve_pl": 1.5,
-               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.4},
+    "tuned":  {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.2},
+    "tuned2": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+               "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.6},
 }
 
 

@@ -287,7 +287,11 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--csv", default=str(CSV_PATH))
     parser.add_argument("--rst", default=str(RST_PATH))
+    parser.add_argument("--workers", type=int, default=line_pair.WORKERS, help="ngspice runs at a time")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers takes 1 or more")
+    line_pair.WORKERS = args.workers
     chosen = []
     for item in args.sets:
         name, _, count = item.partition(":")

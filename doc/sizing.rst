@@ -1,0 +1,258 @@
+=============================================
+OCTD comparator offset sizing
+=============================================
+
+1. Design
+=========
+
+The offset of the comparator comes from mismatch between VCDL+ and VCDL-. Each
+stage contributes through its starving nfet M0n, its starving pfet M0p and the
+two inverter switches, and the seven varactor steps of the trim must cover that
+offset. The sizing study sets the starving devices, the switches and the
+varactor of ``delay_line`` against the budgets of the plan, on the line pair
+that Magic extracts from the generated layout (``signoff extract``). The sizes
+chosen are written to ``ligand_timing/sizing.json`` by
+``python3 -m ligand_timing.model.sets NAME``, and every cell generator draws
+them.
+
+2. Method
+=========
+
+The runner ``ligand_timing/model/line_pair.py`` places two ``delay_line``
+instances from one extracted netlist, connected as the following table shows.
+Both inputs sit at VDD/2 plus or minus half the differential input, and one
+clock edge (1 ns rise) enters both lines at once. Each output is loaded only by
+its line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - vcp
+     - vcn
+     - Trim word
+     - Output
+   * - VCDL+
+     - inp
+     - inn
+     - ap0..ap6
+     - outp
+   * - VCDL-
+     - inn
+     - inp
+     - an0..an6
+     - outn
+
+A bit of 1 puts its varactor node at VDD, and a setting of x clears bits a0 to
+a(x-1). The delay of a line runs from the clock edge at VDD/2 to the rising
+output at VDD/2. The largest time step is 0.1 ns at tt and ff and 0.4 ns at ss,
+where one step is about 40 ns of delay. A start-set check at ss gave the same
+delays and steps to 0.2 ns and 0.001 mV with both time steps. Every transient
+stops once both outputs pass 0.9 VDD, inside a window of twice the set's ss
+line delay, and a line that does not cross stops the run. One ngspice process
+serves one corner and one sample with one thread.
+
+The figures are defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Gain G(x)
+     - Change of Td+ - Td- per mV of input, from inputs of 0 and +2 mV at
+       setting x
+   * - Step(x)
+     - (Td+(x) - Td+(x+1)) / G(x), on VCDL+ with VCDL- at all ones
+   * - Range less 3 sigma
+     - Sum of the seven nominal steps less three offset sigmas (eq. 8 of the
+       reference paper, section IV)
+   * - Offset
+     - Input that nulls Td+ - Td- with both words at all ones
+   * - Step ratio
+     - Largest over smallest nominal step, over every x and corner
+   * - Leakage
+     - Static power from VDD and the word bits at ff, clock held low and held
+       high, both lines
+
+Nominal runs use the kit's tt, ss and ff sections and sweep x = 0 to 7.
+Mismatch samples use tt_mm, ss_mm and ff_mm, in which every device instance
+draws its own deviation, with the seed 1000 + k of sample k set by
+``.options seed``, so every set sees the same draws. Each corner has 40
+samples. The ff samples also run the step of the bit whose nominal ff step is
+largest, which gives the worst step of the samples.
+
+3. Size sets
+============
+
+Thirteen sets were run in two rounds, each with 40 samples at every corner.
+Every size passed an operating point at tt, ss and ff
+(``ligand_timing.checks.device_sizes``) and every variant passed DRC and LVS
+(``signoff run --only drc,lvs``) before it was extracted. The first round ran
+on the layout of commit 46073f5, in which each starving device is one finger,
+and its figures are in ``doc/sizing_first_round.csv``. The second round ran on
+the present layout, in which a starving device is drawn in fingers of 2 um or
+less, and its figures are in ``doc/sizing_results.csv`` and in the table of
+section 4. The start set is drawn the same way in both layouts, since no
+device of it is wider than 2 um, so its runs serve both rounds.
+
+The sets of the second round are listed in the following table. Every
+switch is the same size in both types, and every varactor has L = 1 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - M0n W x L (um)
+     - M0p W x L (um)
+     - Switches W x L (um)
+     - Varactor W (um)
+   * - start
+     - 1 x 1
+     - 2 x 1
+     - 0.42 x 1.5
+     - 1
+   * - sized
+     - 6 x 1 (3 fingers)
+     - 12 x 1 (6 fingers)
+     - 2 x 1
+     - 3.2
+   * - bigger
+     - 6 x 1 (3 fingers)
+     - 12 x 1 (6 fingers)
+     - 3 x 1
+     - 3.4
+   * - long
+     - 9 x 1.5 (5 fingers)
+     - 18 x 1.5 (9 fingers)
+     - 2 x 1
+     - 4
+   * - tuned
+     - 6 x 1 (3 fingers)
+     - 12 x 1 (6 fingers)
+     - 2 x 1
+     - 4.2
+   * - tuned2
+     - 6 x 1 (3 fingers)
+     - 12 x 1 (6 fingers)
+     - 2 x 1
+     - 4.6
+
+4. Results
+==========
+
+The figures of the second round are given in the following table (study.py,
+extracted line pair, nominal runs for delay, gain and steps, 40 samples with
+seeds 1000 to 1039 for the offset).
+
+.. include:: sizing_table.rst
+
+The budgets of the plan are compared with each set of the second round in
+the following table (same runs). The range row gives the smallest margin of
+the three corners and the ff step row the worst of the ff samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Limit
+     - start
+     - sized
+     - bigger
+     - long
+     - tuned
+     - tuned2
+   * - 7 x step - 3 x offset sigma
+     - 6.5 mV or more
+     - -0.62 (ss)
+     - 4.58 (ss)
+     - 3.08 (tt)
+     - 7.93 (ss)
+     - 6.07 (ss)
+     - 6.56 (ss)
+   * - Largest over smallest step
+     - 1.35 or less
+     - 1.34
+     - 1.34
+     - 1.23
+     - 1.75
+     - 1.35
+     - 1.35
+   * - Step at ff, worst of samples (mV)
+     - 1.8 or less
+     - 1.10
+     - 1.40
+     - 0.97
+     - 2.56
+     - 1.77
+     - 1.91
+   * - Line delay at ss (us)
+     - 3 or less
+     - 2.41
+     - 0.89
+     - 1.11
+     - 0.99
+     - 0.97
+     - 1.01
+   * - Leakage at ff (nW)
+     - 100 or less
+     - 9.5
+     - 44.2
+     - 53.6
+     - 44.2
+     - 44.2
+     - 44.2
+
+5. Chosen sizes
+===============
+
+No set meets every budget. The tuned set is drawn by the cells
+(``python3 -m ligand_timing.model.sets tuned``), because it misses one budget
+by the least: its ss range less three sigma is 6.07 mV, 0.43 mV under the
+6.5 mV budget and 0.07 mV over the 6 mV range row. It holds the ff step at
+1.77 mV worst of 40 samples, a step ratio of 1.346, an ss line of 0.97 us and
+44.2 nW of ff leakage. Its offset sigma is 0.85, 1.13 and 0.89 mV at tt, ss
+and ff, and its worst offset of the samples is 2.72 mV (ss).
+
+The window between the two binding budgets is closed. With a ratio of 1.35
+and an ss offset sigma of 1.13 mV, the ss range needs a smallest step of
+1.41 mV, which puts the ff step at 1.9 mV. The tuned2 set (varactor 4.6 um)
+shows exactly that: it meets the range and misses the ff step by 0.11 mV.
+The window opens only with less ss offset at the same ratio.
+
+6. Findings
+===========
+
+The findings below set the next sizing round.
+
+1. The starving L sets the step ratio. Sets with L = 1 um gave ratios of 1.16
+   to 1.35, L = 1.5 um gave 1.75 and L = 2 to 3 um gave 1.39 to 2.40 (both
+   rounds), because the ff step grows with the starving length while the ss
+   step does not. Short and wide starving devices also make the lines fast
+   (0.9 to 1.3 us at ss).
+2. The starving devices set the offset. Enlarging the switches from 2 x 1 to
+   3 x 1 um (bigger against sized) lowered the ss sigma only from 1.10 to
+   1.05 mV and cut the steps by a quarter, while nine times the starving area
+   (wide in the first round, 9 x 3 and 18 x 3 um) gave 0.57 mV at a ratio of
+   2.40.
+3. The kit bins a finger by its own width. The same 6 x 1 and 12 x 1 um
+   starving devices gave an ss line of 1.31 us as single devices (short, first
+   round, varactor 2.7 um) and 0.89 us as 2 um fingers (sized, varactor 3.2 um).
+   Every figure of the chosen set comes from the fingered layout.
+4. Wiring still loads every stage. Magic gives each stage output about 8 fF
+   and each CSIn output about 6 fF of wiring in the layout with the start
+   set, against the 2 fF a node of the plan.
+5. The area grows with the sizes. ``delay_line`` of the tuned set covers
+   4722 um2, so two lines alone exceed the 6000 um2 area row, and the line
+   pair must be drawn more densely before the block is assembled.
+6. Dynamic power is not simulated here, only the static leakage at ff.
+7. The ff step of the samples is taken at one bit, the one with the largest
+   nominal ff step.
+
+7. Reproduction
+===============
+
+``doc/sizing_results.csv`` and ``doc/sizing_table.rst`` are written by the
+command named on their first lines, run from the project root, and every run
+is cached under ``build/study/<set>/runs``, so an interrupted study resumes
+where it stopped.

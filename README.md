@@ -26,3 +26,18 @@ on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off.
 The committed SPICE views in `netlist/` are refreshed by `make` (`make views`);
 `make test` builds into `build/` only, so that signoff's rebuilt check finds a
 generator change whose views were not committed.
+
+## Model and sizing
+
+The delay model of the reference paper (eqs. 1 to 8) is in
+`ligand_timing/model/delay.py`. Its parameters come from a characterisation
+of one stage at tt, ss and ff with the extracted wiring of `delay_line`, and
+its figures are held to the extracted line pair within 25 %:
+
+    make characterise   # rewrites ligand_timing/model/characterisation.json
+    make compare        # rewrites doc/model_vs_ngspice.csv
+
+The device sizes that every cell draws are in `ligand_timing/sizing.json`,
+written by `python3 -m ligand_timing.model.sets NAME` from a set of the offset
+sizing study (`python3 -m ligand_timing.model.study`, about ten minutes a set
+on seven cores). The study and its results are described in `doc/sizing.rst`.
