@@ -8,7 +8,7 @@ import pytest
 from ligand_timing.model import line_pair
 from ligand_timing.model.line_pair import Job, PairRun, RunError, Setting, parse, pick_steps
 
-CASE = Path(__file__).parent / "cases" / "line_pair_ff.log"
+CASE = Path(__file__).parent / "cases" / "line_pair_ff.txt"
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 SETTINGS = [Setting(0, 0, 0.0), Setting(0, 0, 0.002), Setting(1, 0, 0.0)]
 
