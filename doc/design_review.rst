@@ -5,11 +5,11 @@ OCTD comparator design review
 1. Findings
 ===========
 
-The plan of the offset-calibrated time-domain comparator was reviewed for
-ordinary operation, for limits and mode changes, and for its budgets. Each
-finding is listed below with the case that fails, its severity, the fix now in
-the design, and the test or run that covers it. A finding whose covering test
-is not built yet names the step of the order of work that builds it, and its
+The findings below come from the design review of the comparator plan, which
+covered ordinary operation, limits and mode changes, and the budgets. Each
+finding is listed with the case that fails, its severity, the fix now in the
+design, and the test or run that covers it. A finding whose covering test is
+not built yet names the step of the order of work that builds it, and its
 parts stay on ``signoff/pending`` until then.
 
 .. list-table::
@@ -38,10 +38,12 @@ parts stay on ``signoff/pending`` until then.
        starting area and wider switches, sized by the model with the step's
        own spread as eq. 7's statistical term.
      - Step 2, built: the offset sizing study (``doc/sizing.rst``, 40
-       samples of the extracted line pair at each corner for six size sets)
-       and ``tests/test_compare.py``, which holds the model's line delay,
-       gain and step to the extracted pair at tt within 25 %. No set meets
-       every budget yet, and the study says by how much each one misses.
+       samples of the extracted line pair at each corner for thirteen size
+       sets) and ``tests/test_compare.py``, which holds the model's line
+       delay, gain and step to the extracted pair at tt within 25 %
+       (``doc/model_vs_ngspice.csv`` at every corner). No set meets every
+       budget. The chosen one is 0.43 mV under the range budget at ss
+       (``misses:sizing_range_budget_ss``).
    * - R3
      - The hold latch powers up metastable and resolves in about 40 ns, so a
        single-edge bench can see no decision edge on a sound design.
