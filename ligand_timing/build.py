@@ -5,18 +5,17 @@ import argparse
 from pathlib import Path
 
 from . import netlist
-from .cells import GENERATORS
+from .cells import build_set
 
 
-def build_all(gds_dir, spice_dir, names=None):
+def build_all(gds_dir, spice_dir, names=None, sizes=None):
     gds_dir, spice_dir = Path(gds_dir), Path(spice_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
     spice_dir.mkdir(parents=True, exist_ok=True)
     built = {}
-    for name, generator in GENERATORS.items():
+    for name, cell in build_set(sizes).items():
         if names and name not in names:
             continue
-        cell = generator()
         cell.write_gds(gds_dir / f"{name}.gds")
         netlist.write(cell, spice_dir / f"{name}.spice")
         built[name] = cell

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from ligand_timing.cells import GENERATORS
+from ligand_timing.cells import build_set
 from ligand_timing.checks import device_sizes
 from ligand_timing.corners import corners
 
@@ -12,7 +12,7 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 @pytest.fixture(scope="module")
 def sizes():
-    return device_sizes.sizes_of(generator() for generator in GENERATORS.values())
+    return device_sizes.sizes_of(build_set().values())
 
 
 def test_sizes_are_collected(sizes):

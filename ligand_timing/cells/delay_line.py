@@ -32,7 +32,8 @@ def stage_nets(index):
     return before, f"mid{index}", after
 
 
-def _inverters(p, base=None):
+def inverters(p, base=None):
+    """Both inverter cells drawn at one size set."""
     switches = {k: p[k] for k in ("switch_nw", "switch_nl", "switch_pw", "switch_pl")}
     n = starved_inverter_n.build(base=base, starve_w=p["starve_nw"], starve_l=p["starve_nl"], **switches)
     q = starved_inverter_p.build(base=base, starve_w=p["starve_pw"], starve_l=p["starve_pl"], **switches)
@@ -46,9 +47,9 @@ def build(**params):
         raise ParameterError(f"delay_line: unknown parameters {', '.join(sorted(unknown))}")
 
     # inverter cells on common tracks
-    first = _inverters(p)
+    first = inverters(p)
     base = max(c.params["tracks"]["vss"] for c in first)
-    csin, csip = _inverters(p, base)
+    csin, csip = inverters(p, base)
     rows_n, rows_p = csin.params["tracks"], csip.params["tracks"]
     for supply in ("vss", "vdd"):
         if rows_n[supply] != rows_p[supply]:

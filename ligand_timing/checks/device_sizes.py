@@ -88,8 +88,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating point of every drawn device size at each corner.")
     parser.add_argument("--corner", action="append")
     args = parser.parse_args(argv)
-    from ..cells import GENERATORS
-    sizes = sizes_of(generator() for generator in GENERATORS.values())
+    from ..cells import build_set
+    sizes = sizes_of(build_set().values())
     failures = check(sizes, args.corner)
     for model, w, l in sizes:
         print(f"size {model} W={w / 1000} L={l / 1000}")

@@ -11,8 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import netlist
-from ..cells import delay_line, starved_inverter_n, starved_inverter_p, varactor_bank
+from ..build import build_all
 from ..checks import device_sizes
 from . import line_pair
 from .sets import SETS, sizes_of
@@ -42,22 +41,7 @@ LEAKAGE_FF  = 100e-9
 # ---------------------------------------------------------------------------
 def build_views(sizes, folder):
     """GDS and SPICE of the line and its children for one size set."""
-    folder = Path(folder)
-    (folder / "gds").mkdir(parents=True, exist_ok=True)
-    (folder / "netlist").mkdir(parents=True, exist_ok=True)
-    switches = {k: sizes[k] for k in ("switch_nw", "switch_nl", "switch_pw", "switch_pl")}
-    cells = {
-        "starved_inverter_n": starved_inverter_n.build(starve_w=sizes["starve_nw"], starve_l=sizes["starve_nl"],
-                                                       **switches),
-        "starved_inverter_p": starved_inverter_p.build(starve_w=sizes["starve_pw"], starve_l=sizes["starve_pl"],
-                                                       **switches),
-        "varactor_bank":      varactor_bank.build(var_w=sizes["var_w"], var_l=sizes["var_l"]),
-        "delay_line":         delay_line.build(**sizes),
-    }
-    for name, cell in cells.items():
-        cell.write_gds(folder / "gds" / f"{name}.gds")
-        netlist.write(cell, folder / "netlist" / f"{name}.spice")
-    return cells
+    return build_all(Path(folder) / "gds", Path(folder) / "netlist", sizes=sizes)
 
 
 def configuration(name, folder):
