@@ -8,29 +8,47 @@ from .tech import DEVICES, GRID, RULES as R, ParameterError, check_kit, device, 
 
 SD_LENGTH = R["licon.size"] + 2 * R["licon.space.gate"]
 STRAP_HALF = R["mcon.size"] // 2 + R["met1.enclose.mcon.end"]
-POLY_PAD = (R["licon.size"] + 2 * R["licon.enclose.poly.end"], R["licon.size"] + 2 * R["licon.enclose.poly"])
-RISER_OFFSET = 300
+
+# A gate pad sits on the gate's own poly, just past the diffusion edge and
+# far enough from p+ diffusion for the poly contact rule.
+PAD_OFFSET = 320
+PAD_REACH = PAD_OFFSET + R["licon.size"] // 2 + R["licon.enclose.poly.end"]
+PAD_LI_HALF = R["licon.size"] // 2 + R["li1.enclose.licon.end"] + 10
 
 
 @dataclass
-class Terminal:
-    """A met1 strap of a device, ready to be taken on to a routing track."""
-    net: str
-    x: int
-    y: int
-
-
-@dataclass
-class Mos:
+class Gate:
     name: str
+    net: str
+    l: float
+
+
+@dataclass
+class Island:
+    """One diffusion holding a run of gates of equal width, in um."""
     kind: str
-    w: int
-    l: int
-    nf: int
-    x: int
-    y: int
-    terminals: list
-    extent: tuple
+    w: float
+    columns: list
+    gates: list
+
+    def __post_init__(self):
+        if len(self.columns) != len(self.gates) + 1:
+            raise ParameterError(f"{self.kind}: {len(self.gates)} gates need {len(self.gates) + 1} columns")
+
+    @property
+    def length(self):
+        return len(self.columns) * SD_LENGTH + sum(to_nm(gate.l, "L") for gate in self.gates)
+
+
+@dataclass
+class Drawn:
+    """Where an island landed, in the cell's frame."""
+    columns: list
+    gates: list
+    pads: list
+    pad_metal: list
+    straps: dict
+    diff: tuple
 
 
 # ---------------------------------------------------------------------------
@@ -78,16 +96,6 @@ def cut_row(start, stop, size, space, margin):
     return [first + i * (size + space) for i in range(count)]
 
 
-def li_to_met1(cell, x, y0, y1, net):
-    """mcons along a vertical li1 stripe at x, with their met1 cover."""
-    half = R["mcon.size"] // 2
-    centres = cut_row(y0, y1, R["mcon.size"], R["mcon.space"], 0)
-    for cy in centres:
-        cell.rect("mcon", x - half, cy - half, x + half, cy + half)
-    end = R["met1.enclose.mcon.end"]
-    return cell.rect("met1", x - STRAP_HALF, centres[0] - half - end, x + STRAP_HALF, centres[-1] + half + end, net)
-
-
 def via_stack(cell, x, y, net):
     """One via between met1 and met2, both enclosed by the end rule."""
     half = R["via.size"] // 2
@@ -97,94 +105,101 @@ def via_stack(cell, x, y, net):
     cell.rect("met2", x - edge, y - edge, x + edge, y + edge, net)
 
 
-# The gate riser stands beside the source column, never beside the drain, so
-# that a switch's gate and drain straps do not run side by side.
-RISER_X = -RISER_OFFSET
-LEFT_MARGIN = RISER_OFFSET + R["licon.size"] // 2 + R["npc.enclose.licon"]
+
+
+def via(cell, x, y):
+    """A bare via cut; the strap and the track around it give the enclosure."""
+    half = R["via.size"] // 2
+    cell.rect("via", x - half, y - half, x + half, y + half)
 
 
 # ---------------------------------------------------------------------------
-# MOS core
+# Islands
 # ---------------------------------------------------------------------------
-def mos(cell, name, kind, w, l, nets, x=0, y=0, nf=1, flip=False, kit="sky130"):
-    """Draws fingers side by side with their S/D straps on the far side from the gate bar.
+def draw_island(cell, island, x, y, body, axis="x", pads="low", metal=(), kit="sky130"):
+    """Draws the island with its diffusion corner at (x, y).
 
-    nets maps d, g, s and b. With flip the device is mirrored about its own
-    x axis, so the straps point down and the gate bar sits above the diffusion.
-    Returns the device with its met1 terminals, whose y is the strap end
-    nearest the routing channel.
+    Along axis run the columns and gates in order. Every gate gets a contact
+    pad on its own poly, below the diffusion (pads="low") or above it
+    ("high"), in the frame where axis points right. Columns whose net is in
+    metal get mcons and a met1 strap.
     """
-    finger, l_nm = check_mos(kind, w, l, nf, kit)
-    table = device(kind)
-    sign = -1 if flip else 1
+    table = device(island.kind)
+    w_nm = to_nm(island.w, "W")
+    for gate in island.gates:
+        check_mos(island.kind, island.w, gate.l, kit=kit)
 
-    def box(layer, x0, y0, x1, y1, net=None):
-        return cell.rect(layer, x + x0, y + sign * y0, x + x1, y + sign * y1, net)
+    def box(layer, u0, v0, u1, v1, net=None):
+        if axis == "x":
+            return cell.rect(layer, x + u0, y + v0, x + u1, y + v1, net)
+        return cell.rect(layer, x + v0, y + u0, x + v1, y + u1, net)
 
-    pitch = SD_LENGTH + l_nm
-    diff_right = nf * pitch + SD_LENGTH
+    def centre(u, v):
+        return (x + u, y + v) if axis == "x" else (x + v, y + u)
+
+    length = island.length
     implant = "nsdm" if table["well"] == "p" else "psdm"
-    enclose = R["sdm.enclose.diff"]
+    grow = R["sdm.enclose.diff"]
+    box("diff", 0, 0, length, w_nm)
+    box(implant, -grow, -grow, length + grow, w_nm + grow)
+    grow = R["lvtn.enclose.gate"]
+    box("lvtn", -grow, -grow, length + grow, w_nm + grow)
 
-    # diffusion and implants
-    box("diff", 0, 0, diff_right, finger)
-    box(implant, -enclose, -enclose, diff_right + enclose, finger + enclose)
-
-    # gates and the bar that joins them
-    bar_top = -R["poly.endcap"]
-    bar_bottom = bar_top - POLY_PAD[1]
-    riser_x = RISER_X
-    for index in range(nf):
-        left = SD_LENGTH + index * pitch
-        box("poly", left, bar_top, left + l_nm, finger + R["poly.endcap"])
-    box("poly", riser_x - POLY_PAD[0] // 2, bar_bottom, diff_right - SD_LENGTH, bar_top)
-
-    # gate contact at the riser
+    # column contacts
     half = R["licon.size"] // 2
-    pad_y = (bar_top + bar_bottom) // 2
-    box("licon", riser_x - half, pad_y - half, riser_x + half, pad_y + half)
-    npc = half + R["npc.enclose.licon"]
-    box("npc", riser_x - npc, pad_y - npc, riser_x + npc, pad_y + npc)
-    li_half = half + R["li1.enclose.licon.end"] + 10
-    box("li1", riser_x - half, pad_y - li_half, riser_x + half, pad_y + li_half)
-    box("mcon", riser_x - half, pad_y - half, riser_x + half, pad_y + half)
-    met_edge = half + R["met1.enclose.mcon.end"]
-    box("met1", riser_x - STRAP_HALF, pad_y - met_edge, riser_x + STRAP_HALF, finger, nets["g"])
-    terminals = [Terminal(nets["g"], x + riser_x, y + sign * finger)]
+    mcon = R["mcon.size"] // 2
+    licons = cut_row(0, w_nm, R["licon.size"], R["licon.space"], R["licon.enclose.diff"])
+    li_low = licons[0] - half - R["li1.enclose.licon.end"]
+    li_high = licons[-1] + half + R["li1.enclose.licon.end"]
+    columns, gates, centres, pad_metal, straps = [], [], [], [], {}
+    u = 0
+    for index, net in enumerate(island.columns):
+        middle = u + SD_LENGTH // 2
+        for v in licons:
+            box("licon", middle - half, v - half, middle + half, v + half)
+        box("li1", middle - half, li_low, middle + half, li_high, net)
+        if net in metal:
+            cuts = cut_row(li_low, li_high, R["mcon.size"], R["mcon.space"], 0)
+            for v in cuts:
+                box("mcon", middle - mcon, v - mcon, middle + mcon, v + mcon)
+            end = mcon + R["met1.enclose.mcon.end"]
+            straps[index] = box("met1", middle - STRAP_HALF, cuts[0] - end, middle + STRAP_HALF, cuts[-1] + end, net)
+        columns.append(middle)
+        u += SD_LENGTH
+        if index == len(island.gates):
+            break
 
-    # source and drain columns, source first
-    licons = cut_row(0, finger, R["licon.size"], R["licon.space"], R["licon.enclose.diff"])
-    for column in range(nf + 1):
-        net = nets["s"] if column % 2 == 0 else nets["d"]
-        cx = SD_LENGTH // 2 + column * pitch
-        for cy in licons:
-            box("licon", cx - half, cy - half, cx + half, cy + half)
-        li_bottom = licons[0] - half - R["li1.enclose.licon.end"]
-        li_top = licons[-1] + half + R["li1.enclose.licon.end"]
-        box("li1", cx - half, li_bottom, cx + half, li_top)
-        mcons = cut_row(li_bottom, li_top, R["mcon.size"], R["mcon.space"], 0)
-        for cy in mcons:
-            box("mcon", cx - half, cy - half, cx + half, cy + half)
-        strap_bottom = mcons[0] - half - R["met1.enclose.mcon.end"]
-        strap_top = max(finger, mcons[-1] + half + R["met1.enclose.mcon.end"])
-        box("met1", cx - STRAP_HALF, strap_bottom, cx + STRAP_HALF, strap_top, net)
-        terminals.append(Terminal(net, x + cx, y + sign * strap_top))
+        # gate with its pad
+        gate = island.gates[index]
+        l_nm = to_nm(gate.l, "L")
+        middle = u + snap_down(l_nm // 2)
+        pad = -PAD_OFFSET if pads == "low" else w_nm + PAD_OFFSET
+        if pads == "low":
+            box("poly", u, -PAD_REACH, u + l_nm, w_nm + R["poly.endcap"])
+        else:
+            box("poly", u, -R["poly.endcap"], u + l_nm, w_nm + PAD_REACH)
+        box("licon", middle - half, pad - half, middle + half, pad + half)
+        npc = half + R["npc.enclose.licon"]
+        box("npc", middle - npc, pad - npc, middle + npc, pad + npc)
+        if axis == "x":
+            box("li1", middle - half, pad - PAD_LI_HALF, middle + half, pad + PAD_LI_HALF, gate.net)
+        else:
+            box("li1", middle - PAD_LI_HALF, pad - half, middle + PAD_LI_HALF, pad + half, gate.net)
+        box("mcon", middle - mcon, pad - mcon, middle + mcon, pad + mcon)
+        pad_metal.append(box("met1", middle - STRAP_HALF, pad - STRAP_HALF, middle + STRAP_HALF,
+                             pad + STRAP_HALF, gate.net))
+        gates.append(middle)
+        centres.append(centre(middle, pad))
+        cell.devices.append(DeviceLine(gate.name, table["model"], island.columns[index + 1], gate.net,
+                                       net, body, w_nm, l_nm))
+        u += l_nm
 
-    # netlist, one line a finger
-    for index in range(nf):
-        suffix = f"_{index}" if nf > 1 else ""
-        cell.devices.append(DeviceLine(f"{name}{suffix}", table["model"], nets["d"], nets["g"], nets["s"],
-                                       nets["b"], finger, l_nm))
-
-    extent = (x - LEFT_MARGIN, y + sign * (pad_y - npc), x + diff_right + enclose,
-              y + sign * (finger + enclose))
-    extent = (extent[0], min(extent[1], extent[3]), extent[2], max(extent[1], extent[3]))
-    return Mos(name, kind, finger * nf, l_nm, nf, x, y, terminals, extent)
-
-
-def nfet(cell, name, w, l, d, g, s, b, **options):
-    return mos(cell, name, "nfet_01v8_lvt", w, l, {"d": d, "g": g, "s": s, "b": b}, **options)
-
-
-def pfet(cell, name, w, l, d, g, s, b, **options):
-    return mos(cell, name, "pfet_01v8_lvt", w, l, {"d": d, "g": g, "s": s, "b": b}, **options)
+    if axis == "x":
+        columns = [x + c for c in columns]
+        gates = [x + g for g in gates]
+        diff = (x, y, x + length, y + w_nm)
+    else:
+        columns = [y + c for c in columns]
+        gates = [y + g for g in gates]
+        diff = (x, y, x + w_nm, y + length)
+    return Drawn(columns, gates, centres, pad_metal, straps, diff)

@@ -3,10 +3,22 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from .devices import STRAP_HALF, Terminal, cut_row
+from .devices import STRAP_HALF, cut_row
 from .tech import RULES as R
 
 LI_WIDTH = 230
+
+# Contacts on the top and bottom edges sit on a fixed grid of the cell
+# frame, so that two rings sharing an edge put their cuts in one place.
+LATTICE = R["licon.size"] + R["licon.space"]
+
+
+def lattice(start, stop):
+    """Cut centres on the lattice, a cut space in from both ends."""
+    half = R["licon.size"] // 2
+    low, high = start + R["licon.space"] + half, stop - R["licon.space"] - half
+    first = -(-(low - half) // LATTICE)
+    return [index * LATTICE + half for index in range(first, (high - half) // LATTICE + 1)]
 
 
 @dataclass
@@ -16,14 +28,26 @@ class Ring:
     outer: tuple
     well: tuple = None
 
+    def centre(self, side):
+        half = R["tap.width"] // 2
+        return self.outer[3] - half if side == "top" else self.outer[1] + half
+
     def tap_off(self, cell, x, side):
         """An mcon on the ring's li1 at x on the top or bottom side, with a met1 pad."""
         half = R["mcon.size"] // 2
-        centre = (self.outer[3] - R["tap.width"] // 2) if side == "top" else (self.outer[1] + R["tap.width"] // 2)
-        cell.rect("mcon", x - half, centre - half, x + half, centre + half)
-        end = half + R["met1.enclose.mcon.end"]
-        cell.rect("met1", x - STRAP_HALF, centre - end, x + STRAP_HALF, centre + end, self.net)
-        return Terminal(self.net, x, centre + end if side == "top" else centre - end)
+        y = self.centre(side)
+        cell.rect("mcon", x - half, y - half, x + half, y + half)
+        return cell.rect("met1", x - STRAP_HALF, y - STRAP_HALF, x + STRAP_HALF, y + STRAP_HALF, self.net)
+
+    def rail(self, cell, side, x0=None, x1=None):
+        """A met1 rail along the top or bottom side, tied down between the corners."""
+        half = R["mcon.size"] // 2
+        y = self.centre(side)
+        for x in cut_row(self.inner[0], self.inner[2], R["mcon.size"], R["mcon.space"], R["mcon.space"]):
+            cell.rect("mcon", x - half, y - half, x + half, y + half)
+        x0 = self.outer[0] if x0 is None else x0
+        x1 = self.outer[2] if x1 is None else x1
+        return cell.rect("met1", x0, y - STRAP_HALF, x1, y + STRAP_HALF, self.net)
 
 
 def _annulus(cell, layer, inner, width, net=None):
@@ -49,7 +73,7 @@ def _tap_ring(cell, inner, net, implant):
                 x1 + middle - LI_WIDTH // 2, y1 + middle - LI_WIDTH // 2)
     _annulus(cell, "li1", li_inner, LI_WIDTH, net)
     half = R["licon.size"] // 2
-    for cx in cut_row(x0, x1, R["licon.size"], R["licon.space"], R["licon.space"]):
+    for cx in lattice(x0, x1):
         for cy in (y0 - middle, y1 + middle):
             cell.rect("licon", cx - half, cy - half, cx + half, cy + half)
     for cy in cut_row(y0, y1, R["licon.size"], R["licon.space"], R["licon.space"]):

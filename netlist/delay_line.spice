@@ -2,6 +2,7 @@
 * Written by ligand_timing.build from the cell generator; rebuild, do not edit.
 
 .subckt delay_line vdd vss in out vcp vcn a0 a1 a2 a3 a4 a5 a6
+Xbank vdd st0 st1 st2 st3 st4 st5 st6 st7 out a0 a1 a2 a3 a4 a5 a6 varactor_bank
 Xn0 vdd vss in mid0 vcn starved_inverter_n
 Xp0 vdd vss mid0 st0 vcp starved_inverter_p
 Xn1 vdd vss st0 mid1 vcn starved_inverter_n
@@ -20,5 +21,4 @@ Xn7 vdd vss st6 mid7 vcn starved_inverter_n
 Xp7 vdd vss mid7 st7 vcp starved_inverter_p
 Xn8 vdd vss st7 mid8 vcn starved_inverter_n
 Xp8 vdd vss mid8 out vcp starved_inverter_p
-Xbank vdd st0 st1 st2 st3 st4 st5 st6 st7 out a0 a1 a2 a3 a4 a5 a6 varactor_bank
 .ends delay_line

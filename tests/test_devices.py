@@ -4,7 +4,7 @@
 import pytest
 
 from ligand_timing import netlist
-from ligand_timing.devices import check_mos, nfet, pfet
+from ligand_timing.devices import Gate, Island, check_mos, draw_island
 from ligand_timing.layout import Cell
 from ligand_timing.tech import ParameterError, to_nm
 
@@ -46,9 +46,15 @@ def test_unknown_kit_refused():
 
 def test_nothing_drawn_after_refusal():
     cell = Cell("probe", ["d", "g", "s", "b"])
+    island = Island("nfet_01v8_lvt", 0.3, ["s", "d"], [Gate("M0", "g", 1.0)])
     with pytest.raises(ParameterError):
-        nfet(cell, "M0", 0.3, 1.0, "d", "g", "s", "b")
+        draw_island(cell, island, 0, 0, "b")
     assert cell.shapes == [] and cell.devices == []
+
+
+def test_columns_must_flank_every_gate():
+    with pytest.raises(ParameterError, match="2 gates need 3 columns"):
+        Island("nfet_01v8_lvt", 1.0, ["s", "d"], [Gate("M0", "g", 1.0), Gate("M1", "g", 1.0)])
 
 
 def test_grid():
@@ -62,12 +68,23 @@ def test_grid():
 # ---------------------------------------------------------------------------
 def test_fingers_are_repeated_devices():
     cell = Cell("probe", ["d", "g", "s", "b"])
-    pfet(cell, "M0", 2.0, 1.0, "d", "g", "s", "b", nf=2)
+    island = Island("pfet_01v8_lvt", 1.0, ["s", "d", "s"], [Gate("M0_0", "g", 1.0), Gate("M0_1", "g", 1.0)])
+    draw_island(cell, island, 0, 0, "b")
     text = netlist.subckt(cell)
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert lines == ["XM0_0 d g s b sky130_fd_pr__pfet_01v8_lvt W=1 L=1",
-                     "XM0_1 d g s b sky130_fd_pr__pfet_01v8_lvt W=1 L=1"]
+                     "XM0_1 s g d b sky130_fd_pr__pfet_01v8_lvt W=1 L=1"]
     assert " m=" not in text.lower()
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_pads_on_the_side_asked(axis):
+    cell = Cell("probe", ["d", "g", "s", "b"])
+    island = Island("pfet_01v8_lvt", 2.0, ["s", "d"], [Gate("M0", "g", 1.0)])
+    low = draw_island(cell, island, 0, 0, "b", axis=axis, pads="low")
+    high = draw_island(cell, island, 0, 0, "b", axis=axis, pads="high")
+    index = 1 if axis == "x" else 0
+    assert low.pads[0][index] < low.diff[index] and high.pads[0][index] > high.diff[index + 2]
 
 
 def test_empty_schematic_refused():

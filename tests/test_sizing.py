@@ -6,14 +6,15 @@ import json
 import pytest
 
 from ligand_timing import sizing
-from ligand_timing.cells import delay_line
+from ligand_timing.cells import build_set
 from ligand_timing.model import sets
 from ligand_timing.tech import ParameterError
 
 
 def test_cells_draw_the_chosen_sizes():
     chosen = sizing.load()
-    assert delay_line.DEFAULTS == chosen
+    for cell in build_set().values():
+        assert {key: cell.params[key] for key in sizing.KEYS} == chosen
     assert set(sets.SETS) >= {"start"}
 
 

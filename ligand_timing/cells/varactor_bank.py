@@ -1,37 +1,60 @@
 # ---------------------------------------------------------------------------
 # varactor_bank.py   Nine pMOS varactors in one n-well
 # ---------------------------------------------------------------------------
-from ..devices import RISER_X
-from ..rows import Spec, two_row_cell
-from ..tech import ParameterError
+from ..devices import STRAP_HALF, Gate, Island, draw_island
+from ..floorplan import TAP, TRIMMED, Floorplan, inner, strap, track, via_on_strap
+from ..layout import Cell
+from ..rings import nwell_ring
+from ..tech import RULES as R
 from .. import sizing
 
-TRIMMED = 7
 GATES = [f"g{index}" for index in range(TRIMMED + 2)]
 NODES = [f"a{index}" for index in range(TRIMMED)]
 PORTS = ("vdd", *GATES, *NODES)
 
-SIZES = sizing.load()
-DEFAULTS = {"var_w": SIZES["var_w"], "var_l": SIZES["var_l"]}
+# node bar left of the diffusion, clear of the poly end
+BAR = (300, 130)
 
 
-def build(risers=None, **params):
-    """risers, where given, puts each gate riser at that x (nm) under its stage."""
-    p = {**DEFAULTS, **params}
-    if risers is not None and len(risers) != len(GATES):
-        raise ParameterError(f"varactor_bank: {len(risers)} riser positions for {len(GATES)} varactors")
+def node_of(index):
+    return NODES[index - 1] if 0 < index <= TRIMMED else "vdd"
 
-    # the end varactors are dummies with their node on vdd
-    pmos = []
+
+def build(sizes=None, plan=None):
+    """One varactor under each stage; gate pads where the stage outputs come down."""
+    plan = plan or Floorplan(sizes or sizing.load())
+    cell = Cell("varactor_bank", list(PORTS))
+    cell.params.update(plan.sizes)
+    ring = nwell_ring(cell, inner((0, 0, len(GATES) * plan.pitch + TAP, plan.bank_top + TAP)), "vdd")
+    rail = ring.rail(cell, "bottom")
+    half = R["licon.size"] // 2
+    mcon = R["mcon.size"] // 2
+
     for index, gate in enumerate(GATES):
-        node = NODES[index - 1] if 0 < index <= TRIMMED else "vdd"
-        x = None if risers is None else risers[index] - RISER_X
-        pmos.append(Spec(f"V{index}", "pfet_01v8_lvt", p["var_w"], p["var_l"], d=node, g=gate, s=node, x=x))
+        node = node_of(index)
+        x = index * plan.pitch + plan.var_x
+        island = Island("pfet_01v8_lvt", plan.sizes["var_w"], [node, node], [Gate(f"V{index}", gate, plan.sizes["var_l"])])
+        drawn = draw_island(cell, island, x, plan.var_y, "vdd", axis="y", pads="high")
+        cell.pin(gate, drawn.pad_metal[0])
 
-    # gate row farthest from the varactors, so that lines coming down to it
-    # from outside the cell cross no node or supply strap
-    tracks = [tuple(GATES), tuple(NODES), "vdd"]
-    reach = {net: "local" for net in (*GATES, *NODES)}
-    cell = two_row_cell("varactor_bank", PORTS, [], pmos, tracks, reach=reach)
-    cell.params.update(p)
+        # both diffusion edges joined by a bar round the far end
+        left, right = x - BAR[0], x - BAR[1]
+        low, high = drawn.columns
+        for y in (low, high):
+            cell.rect("li1", left, y - half, x + 2 * half, y + half, node)
+        bottom = ring.centre("bottom") if node == "vdd" else low - half
+        cell.rect("li1", left, bottom, right, high + half, node)
+        if node == "vdd":
+            continue
+
+        # node up or down to its word track
+        middle = (left + right) // 2
+        cell.rect("mcon", middle - mcon, plan.var_gate_y - mcon, middle + mcon, plan.var_gate_y + mcon)
+        word = plan.word_y[index - 1]
+        strap(cell, node, middle, min(word, plan.var_gate_y) - STRAP_HALF - 15, max(word, plan.var_gate_y) + STRAP_HALF + 15)
+        via_on_strap(cell, middle, word, node)
+        cell.pin(node, track(cell, node, word, 0, middle + 160))
+
+    cell.pin("vdd", rail)
+    cell.params["ring"] = ring
     return cell
