@@ -38,6 +38,12 @@ def test_no_size_is_no_pass():
     assert device_sizes.run_corner([], "tt", "tt", 1.0, 37) != []
 
 
+def test_unknown_corner_fails(capsys):
+    assert device_sizes.main(["--corner", "typo"]) != 0
+    assert "typo" in capsys.readouterr().out
+    assert any("typo" in failure for failure in device_sizes.check([(PFET, 2000, 1000)], ["typo"]))
+
+
 def test_garbled_limits_refused(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[corner]\nname = ")

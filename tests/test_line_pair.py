@@ -9,6 +9,7 @@ from ligand_timing.model import line_pair
 from ligand_timing.model.line_pair import Job, PairRun, RunError, Setting, parse, pick_steps
 
 CASE = Path(__file__).parent / "cases" / "line_pair_ff.txt"
+LEAKAGE = Path(__file__).parent / "cases" / "line_pair_leakage.txt"
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 SETTINGS = [Setting(0, 0, 0.0), Setting(0, 0, 0.002), Setting(1, 0, 0.0)]
 
@@ -48,12 +49,34 @@ def test_failed_measure_raises(text):
 
 @pytest.mark.parametrize("old, new", [
     ("line_pair delay p0n0i0u 2.44224E-07", "line_pair delay p0n0i0u 2.44224E-0x"),
-    ("line_pair power high 9.49856E-09", "line_pair power high"),
+    ("line_pair supply high -9.49856E-09", "line_pair supply high"),
     ("line_pair end\n", ""),
 ])
 def test_garbled_output_raises(text, old, new):
     with pytest.raises(RunError):
         parse(text.replace(old, new), SETTINGS, leakage=True)
+
+
+@pytest.mark.parametrize("new", [
+    "line_pair supply low 0",
+    "line_pair supply low 9.49056E-09",
+    "line_pair supply low -9.49056E-09\nline_pair supply low -9.49056E-09",
+])
+def test_unphysical_power_refused(text, new):
+    with pytest.raises(RunError):
+        parse(text.replace("line_pair supply low -9.49056E-09", new), SETTINGS, leakage=True)
+
+
+def test_leakage_sign():
+    _, power = parse(LEAKAGE.read_text(), [], leakage=True)
+    assert power == {"low": pytest.approx(44.17e-9), "high": pytest.approx(44.2e-9)}
+    assert PairRun("ff", None, {}, power).leakage() == pytest.approx(44.185e-9)
+
+
+def test_deck_echoes_the_supply_sum_unsigned():
+    text = line_pair.deck(("line.spice",), "ff", 1e-6, [Setting()], leakage=True)
+    assert "let drawn = v(vdd)*i(vsup) + v(ap0)*i(vap0)" in text
+    assert 'echo "line_pair supply high $&drawn"' in text
 
 
 def test_no_leakage_is_no_zero(text):

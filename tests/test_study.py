@@ -1,9 +1,13 @@
 # ---------------------------------------------------------------------------
-# test_study.py   Budget verdict and tables of the sizing study
+# test_study.py   Verdict, sign-off gate and tables of the sizing study
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from ligand_timing.model import study
+
+CASES = Path(__file__).parent / "cases"
 
 ROW = {"line_delay_ns": 1000.0, "range_less_3sigma_mv": 7.0, "step_ratio": 1.2,
        "step_ff_worst_mv": 1.5, "leakage_low_nw": 40.0, "leakage_high_nw": 40.0}
@@ -43,9 +47,45 @@ def test_leakage_is_the_mean_of_both_clock_states():
     assert study.verdict(rows(ff={"leakage_low_nw": 150.0, "leakage_high_nw": 49.9})) == []
 
 
+# a figure that is not a positive finite number is reported as a miss, not raised
+@pytest.mark.parametrize("corner, changes", [
+    ("ff", {"leakage_low_nw": -40.0, "leakage_high_nw": -40.0}),
+    ("ff", {"leakage_low_nw": -150.0, "leakage_high_nw": 40.0}),
+    ("ff", {"leakage_high_nw": float("nan")}),
+    ("ff", {"leakage_low_nw": ""}),
+    ("tt", {"range_less_3sigma_mv": float("nan")}),
+    ("ss", {"range_less_3sigma_mv": -1.0}),
+    ("ff", {"step_ratio": float("nan")}),
+    ("ff", {"step_ff_worst_mv": -1.5}),
+    ("ss", {"line_delay_ns": float("nan")}),
+])
+def test_unphysical_figure_is_a_miss(corner, changes):
+    misses = study.verdict(rows(**{corner: changes}))
+    assert any(corner in miss for miss in misses)
+
+
 def test_missing_corner_raises():
     with pytest.raises(KeyError):
         study.verdict(rows()[:2])
+
+
+# ---------------------------------------------------------------------------
+# DRC and LVS gate, on hand-made report.json files
+# ---------------------------------------------------------------------------
+def test_clean_report_opens_the_gate():
+    assert study.gate(CASES / "signoff_report_pass.json", 0, "study-tuned") == []
+
+
+@pytest.mark.parametrize("report, code, name, says", [
+    ("signoff_report_pass.json", 1, "study-tuned", "exited 1"),
+    ("signoff_report_pass.json", 0, "study-sized", "study-sized"),
+    ("signoff_report_drc_fail.json", 0, "study-tuned", "licon.2"),
+    ("signoff_report_garbled.json", 0, "study-tuned", "can't be read"),
+    ("signoff_report_missing.json", 0, "study-tuned", "no report"),
+])
+def test_gate_stays_shut(report, code, name, says):
+    failures = study.gate(CASES / report, code, name)
+    assert any(says in failure for failure in failures)
 
 
 def test_table_names_its_generator(tmp_path):

@@ -76,8 +76,10 @@ def run_corner(sizes, corner, process, vdd, temp):
 
 
 def check(sizes, names=None):
-    failures = []
-    for corner, (process, vdd, temp) in corners().items():
+    table = corners()
+    failures = [f"{name}: no such corner in the limits (known: {', '.join(table)})"
+                for name in names or [] if name not in table]
+    for corner, (process, vdd, temp) in table.items():
         if names and corner not in names:
             continue
         failures += run_corner(sizes, corner, process, vdd, temp)

@@ -28,7 +28,7 @@ FAILURE = re.compile(r"error|fatal|abort|not positive|could not find|failed|sing
                      r"too small|no such|unknown|undefined|cannot|can't", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DELAY_LINE = re.compile(rf"^{TAG} delay (\S+) ({NUMBER}) ({NUMBER})\s*$")
-POWER_LINE = re.compile(rf"^{TAG} power (low|high) ({NUMBER})\s*$")
+SUPPLY_LINE = re.compile(rf"^{TAG} supply (low|high) ({NUMBER})\s*$")
 END_LINE = f"{TAG} end"
 
 
@@ -154,15 +154,17 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
               "",
               ".control"]
 
-    # static supply power, words all ones
+    # static supply draw, words all ones
+    # The sum is echoed with ngspice's sign and turned in parse(), where a
+    # test on canned output can hold it.
     if leakage:
         supplies = ["vsup", *(f"v{bit}" for bit in bits)]
         drawn = " + ".join(f"v({name[1:] if name != 'vsup' else 'vdd'})*i({name})" for name in supplies)
         for state, level in (("low", 0), ("high", vdd)):
             lines += [f"alter vbase dc={level}",
                       "op",
-                      f"let drawn = -({drawn})",
-                      f"echo \"{TAG} power {state} $&drawn\"",
+                      f"let drawn = {drawn}",
+                      f"echo \"{TAG} supply {state} $&drawn\"",
                       "destroy all"]
         lines.append("alter vbase dc=0")
 
@@ -212,8 +214,15 @@ def parse(text, settings, leakage=False):
             if not (0 < tdp and 0 < tdn):
                 raise RunError(f"setting {name}: delay not positive ({tdp}, {tdn})")
             delays[name] = (tdp, tdn)
-        elif match := POWER_LINE.match(line):
-            power[match.group(1)] = float(match.group(2))
+        elif match := SUPPLY_LINE.match(line):
+            state = match.group(1)
+            if state in power:
+                raise RunError(f"supply with the clock {state} reported twice")
+            # a source's current is counted into its positive node, so a
+            # supply that delivers power has a negative v*i
+            power[state] = -float(match.group(2))
+            if not power[state] > 0:
+                raise RunError(f"static power with the clock {state} is {power[state]:.4g} W, not positive")
         else:
             raise RunError(f"unparsed line: {line}")
 

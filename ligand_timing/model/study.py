@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import shutil
 import statistics
 import subprocess
@@ -25,6 +26,8 @@ PROBE_WINDOW  = 40e-6
 WINDOW_MARGIN = 2.0
 CSV_PATH      = Path("doc/sizing_results.csv")
 RST_PATH      = Path("doc/sizing_table.rst")
+REPORTS       = Path("build/signoff")
+GATE_CHECKS   = ("drc", "lvs")
 
 # ---------------------------------------------------------------------------
 # Budgets
@@ -44,6 +47,10 @@ def build_views(sizes, folder):
     return build_all(Path(folder) / "gds", Path(folder) / "netlist", sizes=sizes)
 
 
+def run_name(name):
+    return f"study-{name}"
+
+
 def configuration(name, folder):
     path = Path(folder) / "study.toml"
     path.write_text("\n".join([
@@ -51,7 +58,7 @@ def configuration(name, folder):
         f"# study.toml   Sign-off of the {name} size set",
         "# ---------------------------------------------------------------------------",
         f'include = "{LIMITS}"',
-        f'name    = "study-{name}"',
+        f'name    = "{run_name(name)}"',
         "",
         "[library]",
         f"cells     = [{', '.join(f'{chr(34)}{cell}{chr(34)}' for cell in CELLS)}]",
@@ -61,12 +68,49 @@ def configuration(name, folder):
     return path
 
 
-def signoff(*arguments):
+def run_signoff(*arguments):
     result = subprocess.run(["signoff", *map(str, arguments)], capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise RuntimeError(f"signoff {' '.join(map(str, arguments))} exited {result.returncode}:\n{output[-3000:]}")
+    return result.returncode, result.stdout + result.stderr
+
+
+def signoff(*arguments):
+    code, output = run_signoff(*arguments)
+    if code != 0:
+        raise RuntimeError(f"signoff {' '.join(map(str, arguments))} exited {code}:\n{output[-3000:]}")
     return output
+
+
+def gate(report, code, name, checks=GATE_CHECKS):
+    """Why a signoff run of the checks does not clear a set; empty only when
+    it exited 0 and its report.json shows every item of every check passed."""
+    failures = [f"signoff exited {code}"] if code != 0 else []
+    try:
+        data = json.loads(Path(report).read_text())
+    except FileNotFoundError:
+        return failures + [f"no report at {report}"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        return failures + [f"{report} can't be read: {error}"]
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), dict):
+        return failures + [f"{report} holds no checks"]
+
+    if data.get("name") != name:
+        failures.append(f"{report} is of the run {data.get('name')!r}, not {name}")
+    if data.get("verdict") not in ("PASS", "PARTIAL"):
+        failures.append(f"verdict {data.get('verdict')!r}")
+    for check in checks:
+        result = data["checks"].get(check)
+        items = result.get("items") if isinstance(result, dict) else None
+        if not isinstance(items, list) or not items:
+            failures.append(f"{check} judged nothing")
+            continue
+        if result.get("status") != "pass":
+            failures.append(f"{check} is {result.get('status')!r}")
+        for item in items:
+            if not isinstance(item, dict):
+                failures.append(f"{check}: unreadable item {item!r}")
+            elif item.get("status") != "pass":
+                failures.append(f"{check} {item.get('name')} {item.get('status')}: {item.get('text')}")
+    return failures
 
 
 def prepare(name, root):
@@ -83,10 +127,12 @@ def prepare(name, root):
         raise RuntimeError(f"{name}: device sizes fail\n" + "\n".join(failures))
 
     config = configuration(name, folder)
-    verdict = signoff("run", config, "--only", "drc,lvs").strip().splitlines()[-1]
-    if "FAIL" in verdict or "ERROR" in verdict:
-        raise RuntimeError(f"{name}: drc and lvs gave {verdict}")
-    (folder / "signoff.txt").write_text(verdict + "\n")
+    out = REPORTS / run_name(name)
+    code, output = run_signoff("run", config, "--only", ",".join(GATE_CHECKS), "--out", out)
+    failures = gate(out / "report.json", code, run_name(name))
+    if failures:
+        raise RuntimeError(f"{name}: drc and lvs do not pass\n" + "\n".join(failures) + "\n" + output[-3000:])
+    (folder / "signoff.txt").write_text("".join(line + "\n" for line in output.strip().splitlines()[-1:]))
 
     # signoff writes every extraction to one path, so sets are extracted one at a time
     signoff("extract", config, "delay_line")
@@ -205,24 +251,42 @@ def summarise(name, window, nominal, mismatch, samples, x_ff):
     return rows
 
 
+def figure(row, key, misses, positive=True):
+    """The row's value of key, or None after adding a miss where it is no finite number."""
+    value = row.get(key)
+    number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    if not number or (positive and value <= 0):
+        misses.append(f"{row['corner']} {key} is {value!r}, not a {'positive ' if positive else ''}number")
+        return None
+    return value
+
+
 def verdict(rows):
     """Budget misses of one set, as text; an empty list when every budget holds."""
     by = {row["corner"]: row for row in rows}
     misses = []
-    ff = by["ff"]
-    if ff["step_ff_worst_mv"] > STEP_FF_MAX * 1e3:
-        misses.append(f"ff step worst of samples {ff['step_ff_worst_mv']:.2f} mV over {STEP_FF_MAX * 1e3:g} mV")
+    ff, ss = by["ff"], by["ss"]
+
+    step = figure(ff, "step_ff_worst_mv", misses)
+    if step is not None and step > STEP_FF_MAX * 1e3:
+        misses.append(f"ff step worst of samples {step:.2f} mV over {STEP_FF_MAX * 1e3:g} mV")
+
     for corner, row in by.items():
-        if row["range_less_3sigma_mv"] < RANGE_MIN * 1e3:
-            misses.append(f"{corner} range less 3 sigma {row['range_less_3sigma_mv']:.2f} mV "
-                          f"under {RANGE_MIN * 1e3:g} mV")
-    if ff["step_ratio"] > STEP_RATIO:
-        misses.append(f"step ratio {ff['step_ratio']:.2f} over {STEP_RATIO:g}")
-    if by["ss"]["line_delay_ns"] > LINE_SS_MAX * 1e9:
-        misses.append(f"ss line {by['ss']['line_delay_ns'] / 1e3:.2f} us over {LINE_SS_MAX * 1e6:g} us")
-    leakage = (ff["leakage_low_nw"] + ff["leakage_high_nw"]) / 2
-    if leakage > LEAKAGE_FF * 1e9:
-        misses.append(f"ff leakage {leakage:.1f} nW over {LEAKAGE_FF * 1e9:g} nW")
+        margin = figure(row, "range_less_3sigma_mv", misses, positive=False)
+        if margin is not None and margin < RANGE_MIN * 1e3:
+            misses.append(f"{corner} range less 3 sigma {margin:.2f} mV under {RANGE_MIN * 1e3:g} mV")
+
+    ratio = figure(ff, "step_ratio", misses)
+    if ratio is not None and ratio > STEP_RATIO:
+        misses.append(f"step ratio {ratio:.3f} over {STEP_RATIO:g}")
+
+    line = figure(ss, "line_delay_ns", misses)
+    if line is not None and line > LINE_SS_MAX * 1e9:
+        misses.append(f"ss line {line / 1e3:.2f} us over {LINE_SS_MAX * 1e6:g} us")
+
+    low, high = figure(ff, "leakage_low_nw", misses), figure(ff, "leakage_high_nw", misses)
+    if low is not None and high is not None and (low + high) / 2 > LEAKAGE_FF * 1e9:
+        misses.append(f"ff leakage {(low + high) / 2:.1f} nW over {LEAKAGE_FF * 1e9:g} nW")
     return misses
 
 
