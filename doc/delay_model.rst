@@ -15,11 +15,13 @@ and the offset sigma from the relative spread of both starving currents with
 5 % on the varactor.
 
 One term differs from the paper. The paper scales the whole CSIp delay by one
-factor (1 + eta_p), which gave a stage step 20 to 50 % too large in a chain
-of the starting sizes, because the input edge sets part of the CSIp delay and that part does not
-scale with the load. The model therefore removes a cleared varactor's share
-with its own factor (1 + eta_v), measured in the same chain from the delays
-with the bit at 1 and at 0. Without eta_v the model is the paper's.
+factor (1 + eta_p), which gave too large a stage step in a chain of the
+starting sizes, because the input edge sets part of the CSIp delay and that
+part does not scale with the load. The run that showed this is not recorded,
+so the size of the error is not given here. The model therefore removes a
+cleared varactor's share with its own factor (1 + eta_v), measured in the same
+chain from the delays with the bit at 1 and at 0. Without eta_v the model is
+the paper's.
 
 Eq. 7 as the paper writes it is reported as a margin and is negative at every
 corner, as the design review found (R8). The model sizes the varactor by the
@@ -53,7 +55,7 @@ and are given for the tuned sizes in the following table.
      - 3655
      - 19.8, 12.3
      - 26.1, 32.0
-     - 26.2, 7.0
+     - 26.2, 6.9
      - -0.16, 0.17, -0.16
      - 0.044, 0.039
    * - ss

@@ -9,8 +9,10 @@ The findings below come from the design review of the comparator plan, which
 covered ordinary operation, limits and mode changes, and the budgets. Each
 finding is listed with the case that fails, its severity, the fix now in the
 design, and the test or run that covers it. A finding whose covering test is
-not built yet names the step of the order of work that builds it, and its
-parts stay on ``signoff/pending`` until then.
+not built yet names the step of the order of work that builds it (ligand-timing
+architecture, section 11), and its parts stay on ``signoff/pending`` until
+then. Figures in a failing case come from the reviews and are not recorded in
+the project, unless the row names the run that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -23,11 +25,13 @@ parts stay on ``signoff/pending`` until then.
      - Covered by
    * - R1
      - The range taken as one line's shift from x = 0 to 7 cancels the
-       sample's own offset and reads about 8.9 mV where 3.1 mV is correctable.
+       sample's own offset, so it reads far more than can be corrected. The
+       review's run that showed the gap is not recorded, so no figure is
+       given.
      - high
      - The range of a line is the input at which the decision flips with that
        line at x = 7 and the other at all ones; range_mv is the smaller line.
-     - Step 4 (trim bench): a schematic trim test with +3 mV and -3 mV
+     - Step 5 (trim bench): a schematic trim test with +3 mV and -3 mV
        injected, in which each line's range moves by the offset in opposite
        directions.
    * - R2
@@ -50,7 +54,7 @@ parts stay on ``signoff/pending`` until then.
      - medium
      - Every transient makes a conversion of the opposite sign first and reads
        the decision as a level after both line outputs cross VDD/2.
-     - Step 3: the decision bench at every corner for both signs, and a bench
+     - Step 4: the decision bench at every corner for both signs, and a bench
        test with a window cut short, which must fail.
    * - R4
      - The residual read from the line outputs misses the detector's own
@@ -58,13 +62,15 @@ parts stay on ``signoff/pending`` until then.
      - high
      - residual_steps is the phase detector trip point at the final words
        divided by the next step.
-     - Step 4: the delay-method against detector-bisection comparison and a
+     - Step 5: the delay-method against detector-bisection comparison and a
        trim test with an offset a quarter step either side of a boundary.
    * - R5
-     - A fixed 0.5 V common mode raised the ff step to 2.16 mV at 0.95 V.
+     - A fixed 0.5 V common mode raised the ff step at 0.95 V over the 2 mV
+       row. The review's run is not recorded, so the step it gave is not
+       quoted.
      - high
      - The input common mode is VDD/2 in every bench and in calibration.
-     - Step 5: the corner-crossing study at low supply.
+     - Step 6: the corner-crossing study at low supply.
    * - R6
      - A guard ring drawn as a cell of its own fails LVS, because its
        schematic holds no device.
@@ -79,7 +85,7 @@ parts stay on ``signoff/pending`` until then.
        of the doubled-varactor line at ss, so the fault voids the run.
      - medium
      - Windows are sized from the slowest corner with the fault applied.
-     - Step 3: the varactor_width_doubled fault, caught by the step row.
+     - Step 4: the varactor_width_doubled fault, caught by the step row.
    * - R8
      - Eq. 7 as the paper writes it has no solution at a reachable offset.
      - high
@@ -89,7 +95,7 @@ parts stay on ``signoff/pending`` until then.
      - Step 2, built: ``ligand_timing/model/delay.py`` reports eq. 7's
        margin as written and sizes by the step's spread and eq. 8, and
        ``tests/test_model.py`` evaluates both forms and the budget edges.
-       Step 4: the check of a written size against the step and trim
+       Step 5: the check of a written size against the step and trim
        benches.
    * - R9
      - The 0.42 by 1.5 um switches set an offset floor near 1.1 mV that
@@ -97,12 +103,14 @@ parts stay on ``signoff/pending`` until then.
      - high
      - The switches grow in width, and the ff power budget carries their
        leakage.
-     - Step 2, built: the recorded offset sizing study, in which the sets
-       with 2 um switches reach an offset sigma of 0.7 to 1.2 mV at 44 nW of
-       ff leakage. Step 3: the power row at ff.
+     - Step 2, built: the recorded offset sizing study, in which the second
+       round's sets with 2 by 1 um switches reach an offset sigma of 0.57 to
+       1.16 mV at 44.2 nW of ff leakage (``doc/sizing_results.csv``). Step 4:
+       the power row at ff.
    * - R10
-     - The step window was set at tt, moves by 20 to 25 % with extraction,
-       and W = 0.55 um aborts the kit's pfet_01v8_lvt model at ff.
+     - The step window was set at tt and moves with extraction, and
+       W = 0.55 um aborts the kit's pfet_01v8_lvt model at ff. The size of
+       the move is not recorded in the project, so it is not quoted.
      - high
      - Budgets hold on extracted figures at their binding corners, the model
        takes CL1 and CL2 from the extracted line, and every drawn size runs
@@ -151,3 +159,98 @@ passes. The rule that each adds to its part is stated below.
        included in the range of both lines.
      - The trim bench's range, with the detector offset per sample
        (``misses:range_detector_offset``).
+
+3. Findings of the review of steps 3 to 5
+=========================================
+
+The plan for steps 3 to 5 (abutting rows under an area budget, a clocked hold
+latch, a range that includes the detector offset, the trim bench and its run
+cost) was reviewed after steps 1 and 2 were built. Its five findings are
+listed in the following table, in the form of section 1, with the fixes of the
+ligand-timing architecture, sections 5.1, 6 and 6.1. N4 is covered within
+step 3. The others are not covered yet, and each stays named as such in this
+table until the work in its row has landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - range_mv, the smaller range of the two lines, is seven steps less the
+       magnitude of the sample's offset. For a normal offset that magnitude
+       has a mean of 0.80 sigma and a spread of 0.60 sigma, so the smaller
+       range less three spreads is seven steps less 2.61 sigma, while each
+       line alone is seven steps less 3 sigma. A set can pass the range row
+       on range_mv while one direction misses 6 mV.
+     - high
+     - The trim bench prints range_plus_mv and range_minus_mv, and the locked
+       limits hold each at 6 mV or more with the 3sigma statistic, over 40
+       samples at every corner. The row on range_mv stays.
+     - Not covered yet. Step 5 (trim bench): the range_plus and range_minus
+       rows in ``signoff run``, and a test of the bench's figure arithmetic
+       on a hand-made sample set whose range_mv passes while one direction
+       misses.
+   * - N2
+     - A decision or trim transient that holds a conversion of the opposite
+       sign and a read-out before the next rising edge spans two 52 kHz
+       periods, about 38 us. At the benches' time steps such a transient
+       costs many times the 30 s budget of a trim run (ligand-timing
+       architecture, section 6.1), and the 120 trim runs of a sign-off would
+       not end within the time of CI.
+     - high
+     - Only the power and decision benches clock at 52 kHz. The step and trim
+       benches size their clock phases per corner from the line with the
+       varactor fault applied, and take their conversions as a staircase of
+       words and inputs in one transient. One ff trim sample is compared
+       once with a 52 kHz run, outside CI.
+     - Not covered yet. Steps 4 and 5 (step and trim benches): the recorded
+       CPU time of one trim sample at each corner (30 s or less), and of a
+       whole ``signoff run`` on 2 and 8 cores.
+   * - N3
+     - The chosen sizes spend the power budgets. The ff leakage of the tuned
+       set is 44.2 nW (``doc/sizing_results.csv``), but the charge of the
+       switch gates, the varactors and the wiring at 52 kHz is not simulated
+       in the project yet. The review found the pair near the 150 nW row at ff
+       before the phase detector is added, from a run that is not recorded
+       here.
+     - high
+     - The sizing round on the pair trades offset, step ratio and power
+       together and records tt and ff power at 52 kHz for every set. Offset
+       is bought with starving area, whose gates are static, and power is
+       saved on the switched nodes (short nfet switches, a varactor scaled
+       with its node, shorter wiring).
+     - Not covered yet. Step 3: the power figures of the sizing round on the
+       pair. Step 4: the power row at every corner.
+   * - N4
+     - The window needs less ss offset at the same step ratio
+       (``doc/sizing.rst``, section 5), so more starving area and perhaps more
+       switch area. At the gate density of the present layout the pair that
+       holds those devices would exceed its 3400 um2 target and could take
+       the block past the 6000 um2 row (ligand-timing architecture,
+       section 5.1).
+     - medium
+     - The density of one abutted stage row is measured first, and the
+       starving and switch areas that open the window are computed from the
+       study's own samples before the sizes are drawn. The pair's 3400 um2 is
+       a target. It may take up to 4400 um2 while the block stays under
+       5000 um2, and the trade is recorded.
+     - Step 3: the line_pair area in signoff's report and the abutted-stage
+       density in ``doc/sizing.rst``, recorded as the pair is drawn. Step 4:
+       the area row in ``signoff run``.
+   * - N5
+     - trim.step_mv taken as the next step of the slower line reads bit 0 in
+       nearly every ff sample, because calibration leaves x at 0 in most of
+       them. A sample whose bit 5 step is over 2 mV then passes the
+       step_mismatch row.
+     - medium
+     - trim.step_mv is the largest of the sample's 14 steps, from a staircase
+       of words in one transient with the gain at x = 0 and x = 7. The next
+       step stays a figure of its own for the residual.
+     - Not covered yet. Step 5 (trim bench): a test of the bench's figure
+       arithmetic in which the largest step is at bit 5 of the faster line,
+       and the step_mismatch row in ``signoff run``.

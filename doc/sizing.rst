@@ -46,8 +46,9 @@ its line.
 A bit of 1 puts its varactor node at VDD, and a setting of x clears bits a0 to
 a(x-1). The delay of a line runs from the clock edge at VDD/2 to the rising
 output at VDD/2. The largest time step is 0.1 ns at tt and ff and 0.4 ns at ss,
-where one step is about 40 ns of delay. A start-set check at ss gave the same
-delays and steps to 0.2 ns and 0.001 mV with both time steps. Every transient
+where one step of the start set is about 40 ns of delay (smallest step times
+gain in ``doc/sizing_results.csv``). No run that compares the two time steps
+at ss is recorded, so their agreement is not given as a figure. Every transient
 stops once both outputs pass 0.9 VDD, inside a window of twice the set's ss
 line delay, and a line that does not cross stops the run. One ngspice process
 serves one corner and one sample with one thread.
@@ -172,12 +173,12 @@ the three corners and the ff step row the worst of the ff samples.
      - 6.56 (ss)
    * - Largest over smallest step
      - 1.35 or less
-     - 1.34
-     - 1.34
-     - 1.23
-     - 1.75
-     - 1.35
-     - 1.35
+     - 1.342
+     - 1.336
+     - 1.226
+     - 1.747
+     - 1.346
+     - 1.351
    * - Step at ff, worst of samples (mV)
      - 1.8 or less
      - 1.10
@@ -217,7 +218,8 @@ and ff, and its worst offset of the samples is 2.72 mV (ss).
 The window between the two binding budgets is closed. With a ratio of 1.35
 and an ss offset sigma of 1.13 mV, the ss range needs a smallest step of
 1.41 mV, which puts the ff step at 1.9 mV. The tuned2 set (varactor 4.6 um)
-shows exactly that: it meets the range and misses the ff step by 0.11 mV.
+shows this. It meets the range with 6.56 mV at ss, but its worst ff step of
+1.91 mV is 0.11 mV over the budget and its step ratio of 1.351 is over 1.35.
 The window opens only with less ss offset at the same ratio.
 
 6. Findings
@@ -225,16 +227,16 @@ The window opens only with less ss offset at the same ratio.
 
 The findings below set the next sizing round.
 
-1. The starving L sets the step ratio. Sets with L = 1 um gave ratios of 1.16
-   to 1.35, L = 1.5 um gave 1.75 and L = 2 to 3 um gave 1.39 to 2.40 (both
-   rounds), because the ff step grows with the starving length while the ss
+1. The starving L sets the step ratio. Sets with L = 1 um gave ratios of
+   1.158 to 1.351, L = 1.5 um gave 1.747 and L = 2 to 3 um gave 1.392 to 2.397
+   (both rounds), because the ff step grows with the starving length while the ss
    step does not. Short and wide starving devices also make the lines fast
    (0.9 to 1.3 us at ss).
 2. The starving devices set the offset. Enlarging the switches from 2 x 1 to
    3 x 1 um (bigger against sized) lowered the ss sigma only from 1.10 to
    1.05 mV and cut the steps by a quarter, while nine times the starving area
    (wide in the first round, 9 x 3 and 18 x 3 um) gave 0.57 mV at a ratio of
-   2.40.
+   2.397.
 3. The kit bins a finger by its own width. The same 6 x 1 and 12 x 1 um
    starving devices gave an ss line of 1.31 us as single devices (short, first
    round, varactor 2.7 um) and 0.89 us as 2 um fingers (sized, varactor 3.2 um).
