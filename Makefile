@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views extract test pytest signoff guard-ring sizes characterise compare clean
+.PHONY: all install build views extract test pytest signoff guard-ring sizes characterise compare systematic floorplan clean
 
 all: install views
 
@@ -27,10 +27,10 @@ views: build
 	mkdir -p netlist
 	cp build/netlist/*.spice netlist/
 
-extract: build/extracted/delay_line.spice
+extract: build/extracted/delay_line.spice build/extracted/line_pair.spice
 
-build/extracted/delay_line.spice: build/.stamp
-	signoff extract $(CONFIG) delay_line
+build/extracted/%.spice: build/.stamp
+	signoff extract $(CONFIG) $*
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -62,6 +62,12 @@ characterise: build extract
 
 compare: extract
 	$(PYTHON) -m ligand_timing.model.compare --output doc/model_vs_ngspice.csv
+
+systematic: extract
+	$(PYTHON) -m ligand_timing.model.systematic --output doc/systematic_offset.csv
+
+floorplan:
+	$(PYTHON) -m ligand_timing.floorplan > doc/floorplan.txt
 
 clean:
 	rm -rf build

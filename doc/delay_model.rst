@@ -35,9 +35,10 @@ sizing study (``doc/sizing.rst``).
 The parameters are measured by ``python3 -m ligand_timing.model.characterise
 --extracted build/extracted/delay_line.spice`` (``make characterise``) on one
 stage of the drawn sizes inside a short schematic chain, at each corner, and
-the wiring of the extracted ``delay_line`` is added to CL1 (9.1 fF) and CL2
-(12.2 fF). The results are written to ``ligand_timing/model/characterisation.json``
-and are given for the tuned sizes in the following table.
+the mean wiring of the extracted ``delay_line`` (abutted rows) is added to CL1
+(4.8 fF) and CL2 (5.1 fF). The results are written to
+``ligand_timing/model/characterisation.json`` and are given for the tuned sizes
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -54,35 +55,35 @@ and are given for the tuned sizes in the following table.
      - 2503
      - 3655
      - 19.8, 12.3
-     - 26.1, 32.0
+     - 21.8, 24.8
      - 26.2, 6.9
      - -0.16, 0.17, -0.16
-     - 0.044, 0.039
+     - 0.043, 0.041
    * - ss
      - 847
      - 292
      - 24.2, 19.1
-     - 25.1, 26.7
+     - 20.8, 19.6
      - 20.2, 7.3
      - 0.05, -0.09, -0.20
-     - 0.054, 0.057
+     - 0.053, 0.059
    * - ff
      - 5397
      - 11814
      - 16.1, 6.6
-     - 29.2, 36.8
+     - 24.9, 29.7
      - 29.6, 6.7
      - -0.13, 0.41, -0.03
-     - 0.036, 0.027
+     - 0.035, 0.029
 
 3. Model against ngspice
 ========================
 
-The model is held to the extracted line pair of ``ligand_timing/model/line_pair.py``
-(both words at all ones, and VCDL+ with one bit cleared) within 25 %. The tt
-comparison is a test (``tests/test_compare.py``), and ``make compare`` records
-every corner in ``doc/model_vs_ngspice.csv``, from which the following table is
-taken.
+The model is held to the extracted ``line_pair`` cell, run by
+``ligand_timing/model/line_pair.py`` with both words at all ones and with one
+bit of VCDL+ cleared, within 25 %. The tt comparison is a test
+(``tests/test_compare.py``), and ``make compare`` records every corner in
+``doc/model_vs_ngspice.csv``, from which the following table is taken.
 
 .. list-table::
    :header-rows: 1
@@ -92,23 +93,25 @@ taken.
      - Gain, model / ngspice (ns/mV)
      - Step, model / ngspice (mV)
    * - tt
-     - 166 / 159 (+4 %)
-     - 2.51 / 2.10 (+20 %)
-     - 1.09 / 1.27 (-15 %)
+     - 142.8 / 143.0 (-0.1 %)
+     - 2.15 / 1.90 (+13.5 %)
+     - 1.27 / 1.41 (-10.4 %)
    * - ss
-     - 1059 / 970 (+9 %)
-     - 21.3 / 17.4 (+23 %)
-     - 1.07 / 1.30 (-18 %)
+     - 894 / 850 (+5.2 %)
+     - 17.98 / 15.22 (+18.1 %)
+     - 1.27 / 1.49 (-14.9 %)
    * - ff
-     - 76 / 75 (+2 %)
-     - 0.82 / 0.69 (+19 %)
-     - 1.38 / 1.67 (-17 %)
+     - 66.8 / 67.6 (-1.2 %)
+     - 0.711 / 0.629 (+13.0 %)
+     - 1.60 / 1.85 (-13.5 %)
 
-The gain is 19 to 23 % high at every corner, because the model takes every
+The gain is 13 to 18 % high at every corner, because the model takes every
 delay as inversely proportional to the starving current, and the step is low
-by about the same amount. The predicted offset sigma (0.91, 1.10 and
-0.96 mV at tt, ss and ff) lies within 10 % of the 40-sample figures of the
-study (0.85, 1.13 and 0.89 mV).
+by about the same amount. On the earlier layout, whose nodes carried 9 to
+12 fF of wiring, the gain was 19 to 23 % high. The predicted offset sigma is
+0.94, 1.13 and 1.00 mV at tt, ss and ff (``python3 -m ligand_timing.model.delay``).
+No mismatch samples have been run on the abutted pair yet. On the earlier
+layout the 40-sample study gave 0.85, 1.13 and 0.89 mV.
 
 4. Limits of the model
 ======================

@@ -239,9 +239,10 @@ table until the work in its row has landed.
        study's own samples before the sizes are drawn. The pair's 3400 um2 is
        a target. It may take up to 4400 um2 while the block stays under
        5000 um2, and the trade is recorded.
-     - Step 3: the line_pair area in signoff's report and the abutted-stage
-       density in ``doc/sizing.rst``, recorded as the pair is drawn. Step 4:
-       the area row in ``signoff run``.
+     - Step 3, in part: line_pair.area_um2 of 2943 um2 in signoff's report
+       and a density of 20.5 % for one abutted stage (``doc/sizing.rst``,
+       section 7). The areas that open the window are computed in the next
+       sizing round. Step 4: the area row in ``signoff run``.
    * - N5
      - trim.step_mv taken as the next step of the slower line reads bit 0 in
        nearly every ff sample, because calibration leaves x at 0 in most of

@@ -18,8 +18,10 @@ them.
 2. Method
 =========
 
-The runner ``ligand_timing/model/line_pair.py`` places two ``delay_line``
-instances from one extracted netlist, connected as the following table shows.
+The runner ``ligand_timing/model/line_pair.py`` places one extracted
+``line_pair`` cell, whose two lines are connected as the following table shows.
+The rounds of sections 3 to 6 ran before ``line_pair`` was drawn, on two
+``delay_line`` instances of the earlier layout placed side by side in the deck.
 Both inputs sit at VDD/2 plus or minus half the differential input, and one
 clock edge (1 ns rise) enters both lines at once. Each output is loaded only by
 its line.
@@ -241,17 +243,90 @@ The findings below set the next sizing round.
    starving devices gave an ss line of 1.31 us as single devices (short, first
    round, varactor 2.7 um) and 0.89 us as 2 um fingers (sized, varactor 3.2 um).
    Every figure of the chosen set comes from the fingered layout.
-4. Wiring still loads every stage. Magic gives each stage output about 8 fF
-   and each CSIn output about 6 fF of wiring in the layout with the start
-   set, against the 2 fF a node of the plan.
-5. The area grows with the sizes. ``delay_line`` of the tuned set covers
-   4722 um2, so two lines alone exceed the 6000 um2 area row, and the line
-   pair must be drawn more densely before the block is assembled.
+4. Wiring loaded every stage of the earlier layout, whose cells each carried
+   their own closed rings and a routing channel. Section 7 gives the wiring
+   of the abutted rows.
+5. The area grew with the sizes. ``delay_line`` of the tuned set covered
+   4722 um2 in the earlier layout, so two lines alone exceeded the 6000 um2
+   area row. Section 7 gives the area of the abutted rows.
 6. Dynamic power is not simulated here, only the static leakage at ff.
 7. The ff step of the samples is taken at one bit, the one with the largest
    nominal ff step.
 
-7. Reproduction
+7. Abutted line pair
+====================
+
+The cells are drawn to abut as rows. A stage is a CSIn cell and a CSIp cell
+side by side, each an nMOS strip in a p-tap ring above a pMOS strip in an
+n-well ring, and neighbouring cells share the tap of their common ring edge.
+The two cells are staggered, because CSIn is wide in the nMOS strip (the
+starving fingers and M1n on one diffusion) and CSIp in the pMOS strip (the
+six starving fingers and M1p on one diffusion). The stage's varactor lies on
+its side in the bank below, whose top ring edge is the bottom edge of both
+pMOS rings. In ``line_pair`` the two lines are mirrored about the axis with
+their banks next to it. The clock enters at the left end of the axis between
+inp and inn, both lines rise to it at the same x, and both outputs leave at
+the right end over mirrored wires. The geometry is set by
+``ligand_timing/floorplan.py``.
+
+The areas of the tuned set are given in the following table (``signoff run
+signoff/octd_comparator.toml``, report.json, and ``python3 -m
+ligand_timing.floorplan``, recorded in ``doc/floorplan.txt``). The density is
+the gate area over the bounding box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Gate area (um2)
+     - Density
+   * - starved_inverter_n
+     - 58.0
+     - 10.0
+     - 17.2 %
+   * - starved_inverter_p
+     - 90.9
+     - 16.0
+     - 17.6 %
+   * - varactor_bank
+     - 459.4
+     - 37.8
+     - 8.2 %
+   * - delay_line
+     - 1350.2
+     - 271.8
+     - 20.1 %
+   * - line_pair
+     - 2943.3
+     - 543.6
+     - 18.5 %
+
+One abutted stage, at its pitch of 13.26 um over the 11.09 um height of the
+line, covers 147.1 um2 and holds 30.2 um2 of gate, a density of 20.5 %.
+``line_pair`` is 457 um2 under its 3400 um2 budget.
+
+Magic extracts 322.8 fF of wiring in ``delay_line`` and 639.8 fF in
+``line_pair`` (signoff's wiring_fF). Of this, each CSIn output (mid1 to mid7)
+carries 4.8 fF and each stage output (st1 to st7) 4.9 to 5.2 fF, against 9.1
+and 12.2 fF in the earlier layout (``make characterise``, recorded per net in
+``ligand_timing/model/characterisation.json``).
+
+With both words at all ones and no mismatch, the extracted pair delivers both
+edges at the same time at every corner. ngspice gives a delay difference of
+exactly zero, so the input that nulls it is zero at tt, ss and ff
+(``make systematic``, ``doc/systematic_offset.csv``). The two halves of the
+extraction carry the same capacitance on every stage node to within 0.1 aF,
+and the bench drives inp and inn from ideal sources, so the 0.17 fF by which
+the wiring of inp exceeds that of inn does not enter. ``tests/test_systematic.py``
+holds the tt figure at 0.1 mV or less.
+
+The same runs give a nominal step at x = 0 of 1.41, 1.49 and 1.85 mV at tt, ss
+and ff. The lighter wiring raises the varactor's share of each node, so the
+tuned set's nominal ff step is already over the 1.8 mV budget that the worst
+ff sample must meet. The next sizing round starts from these figures.
+
+8. Reproduction
 ===============
 
 ``doc/sizing_results.csv`` and ``doc/sizing_table.rst`` are written by the

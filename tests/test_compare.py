@@ -9,7 +9,7 @@ from ligand_timing.model import compare, delay
 from ligand_timing.model.delay import Stage
 
 ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted" / "delay_line.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "line_pair.spice"
 MEASURED = {"line_delay": 400e-9, "gain": 5e-6, "step": 0.8e-3}
 
 
@@ -49,7 +49,7 @@ def test_missing_figure_raises():
 
 def test_missing_netlist_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
-        compare.measure(tmp_path / "delay_line.spice", "tt")
+        compare.measure(tmp_path / "line_pair.spice", "tt")
 
 
 # ---------------------------------------------------------------------------

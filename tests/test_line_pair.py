@@ -107,7 +107,7 @@ def test_step_needs_positive_gain():
 @pytest.mark.slow
 def test_schematic_pair_at_tt():
     netlists = tuple(str(NETLIST / f"{name}.spice")
-                     for name in ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line"))
+                     for name in ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair"))
     settings = (Setting(0, 0, 0.0), Setting(0, 0, 0.002), Setting(1, 0, 0.0))
     run = line_pair.run(Job(netlists, "tt", 2e-6, settings))
 

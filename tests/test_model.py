@@ -11,6 +11,7 @@ from dataclasses import replace
 
 import pytest
 
+from ligand_timing import sizing
 from ligand_timing.cells import starved_inverter_n, starved_inverter_p, varactor_bank
 from ligand_timing.corners import corners, model_library
 from ligand_timing.devices import fingers
@@ -303,9 +304,9 @@ def test_characterisation_at_tt_against_an_independent_op(tmp_path):
     # M0n and M1n from the generator's own sizes, not from its SPICE view;
     # M0n is drawn in fingers, and the kit bins a finger by its own width
     process, vdd, temp = corners()["tt"]
-    sizes = starved_inverter_n.DEFAULTS
-    count = fingers(sizes["starve_w"])
-    finger = round(sizes["starve_w"] / count, 3)
+    sizes = sizing.load()
+    count = fingers(sizes["starve_nw"])
+    finger = round(sizes["starve_nw"] / count, 3)
     deck = "\n".join([
         "independent operating point of M0n",
         f".lib \"{model_library()}\" {process}",
@@ -315,11 +316,11 @@ def test_characterisation_at_tt_against_an_independent_op(tmp_path):
         f"vout out 0 {vdd}",
         f"vbias bias 0 {vdd / 2}",
         f"vbias2 bias2 0 {vdd / 2 + 1e-3}",
-        *(f"x0_{k} tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_l']}"
+        *(f"x0_{k} tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_nl']}"
           for k in range(count)),
         f"x1 out in tail 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
         f"vout2 out2 0 {vdd}",
-        *(f"x2_{k} tail2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_l']}"
+        *(f"x2_{k} tail2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt W={finger} L={sizes['starve_nl']}"
           for k in range(count)),
         f"x3 out2 in tail2 0 sky130_fd_pr__nfet_01v8_lvt W={sizes['switch_nw']} L={sizes['switch_nl']}",
         ".control", "set num_threads=1", "op", "let base = -i(vout)", "let raised = -i(vout2)",

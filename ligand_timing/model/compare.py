@@ -67,13 +67,13 @@ def shown(corner, row):
 # ---------------------------------------------------------------------------
 def measure(netlist, corner):
     if not Path(netlist).is_file():
-        raise FileNotFoundError(f"no extracted line at {netlist}; run make extract")
+        raise FileNotFoundError(f"no extracted line pair at {netlist}; run make extract")
     return from_run(line_pair.run(Job((str(netlist),), corner, WINDOWS[corner], SETTINGS)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model figures against the extracted line pair.")
-    parser.add_argument("--netlist", default="build/extracted/delay_line.spice")
+    parser.add_argument("--netlist", default="build/extracted/line_pair.spice")
     parser.add_argument("--corner", action="append", choices=sorted(WINDOWS))
     parser.add_argument("--output", help="CSV of the recorded comparison")
     args = parser.parse_args(argv)

@@ -148,9 +148,8 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
               "vbase base 0 0"]
     lines += [f"v{bit} {bit} 0 {vdd}" for bit in bits]
     lines += ["",
-              "* lines",
-              f"xplus vdd vss clk outp inp inn {' '.join(bits[:TRIMMED])} delay_line",
-              f"xminus vdd vss clk outn inn inp {' '.join(bits[TRIMMED:])} delay_line",
+              "* both lines, as drawn",
+              f"xpair vdd vss clk inp inn {' '.join(bits)} outp outn line_pair",
               "",
               ".control"]
 

@@ -20,7 +20,7 @@ from .line_pair import GAIN_INPUT, Job, PairRun, Setting, pick_steps, sweep
 
 CORNERS       = ("tt", "ss", "ff")
 SAMPLES       = 40
-CELLS         = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line")
+CELLS         = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair")
 LIMITS        = "signoff/octd_comparator.limits.toml"
 PROBE_WINDOW  = 40e-6
 WINDOW_MARGIN = 2.0
@@ -116,7 +116,7 @@ def gate(report, code, name, checks=GATE_CHECKS):
 def prepare(name, root):
     """Views, operating point of every size, DRC, LVS and extraction of one set."""
     folder = Path(root) / name
-    extracted = folder / "extracted" / "delay_line.spice"
+    extracted = folder / "extracted" / "line_pair.spice"
     if extracted.is_file():
         return extracted
     sizes = sizes_of(name)
@@ -135,9 +135,9 @@ def prepare(name, root):
     (folder / "signoff.txt").write_text("".join(line + "\n" for line in output.strip().splitlines()[-1:]))
 
     # signoff writes every extraction to one path, so sets are extracted one at a time
-    signoff("extract", config, "delay_line")
+    signoff("extract", config, "line_pair")
     extracted.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path("build/extracted/delay_line.spice"), extracted)
+    shutil.copy(Path("build/extracted/line_pair.spice"), extracted)
     return extracted
 
 

@@ -10,6 +10,12 @@ trimmed by inversion-mode pMOS varactors, and a binary phase detector, at
 `signoff/octd_comparator.toml`, and what is not built or not met yet is listed
 in `signoff/pending`.
 
+The cells of a line abut as rows and share the edges of their guard rings,
+and the two lines of `line_pair` are mirrored about the axis that carries the
+clock and the inputs. `ligand_timing/floorplan.py` places every device and
+track of a stage, and `python3 -m ligand_timing.floorplan` prints the area and
+gate density of every cell (`doc/floorplan.txt`).
+
 ## Use
 
 On a fresh machine of the chip kind (Magic, Netgen, KLayout, ngspice and the
@@ -32,10 +38,11 @@ generator change whose views were not committed.
 The delay model of the reference paper (eqs. 1 to 8) is in
 `ligand_timing/model/delay.py`. Its parameters come from a characterisation
 of one stage at tt, ss and ff with the extracted wiring of `delay_line`, and
-its figures are held to the extracted line pair within 25 %:
+its figures are held to the extracted `line_pair` within 25 %:
 
     make characterise   # rewrites ligand_timing/model/characterisation.json
     make compare        # rewrites doc/model_vs_ngspice.csv
+    make systematic     # rewrites doc/systematic_offset.csv, the pair without mismatch
 
 The device sizes that every cell draws are in `ligand_timing/sizing.json`,
 written by `python3 -m ligand_timing.model.sets NAME` from a set of the offset
