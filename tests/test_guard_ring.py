@@ -15,7 +15,7 @@ from ligand_timing.layout import Cell, Rect
 from ligand_timing.rings import ptap_ring
 from ligand_timing.tech import GRID
 
-CELLS = ("starved_inverter_n", "starved_inverter_p")
+CELLS = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair")
 
 
 def run(*files):
@@ -66,7 +66,7 @@ def test_command_line_passes_clean_cells(built):
     finished = run(*built.values())
     assert finished.returncode == 0, finished.stdout + finished.stderr
     lines = finished.stdout.splitlines()
-    assert len(lines) == 2
+    assert len(lines) == len(CELLS)
     assert all(line.startswith("guard_ring: PASS") for line in lines)
     cell = starved_inverter_n.build()
     nfets = sum("nfet" in device.model for device in cell.devices)
