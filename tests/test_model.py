@@ -186,14 +186,48 @@ def test_range_budget_edges(stages):
     assert "range budget" in outside.reason and "short of" in outside.reason
 
 
+def two_step_corners(stages, worse):
+    """ss and ff as step corners, with the named one given the larger step."""
+    if worse == "ss":
+        return dict(stages, ss=replace(stages["ss"], gm_id_n=8.0, gm_id_p=4.0))
+    return stages
+
+
+@pytest.mark.parametrize("worse", ["ss", "ff"])
+def test_step_budget_takes_the_worse_corner(stages, worse):
+    chosen = two_step_corners(stages, worse)
+    table = at(chosen, 0.6e-6)
+    better = "ff" if worse == "ss" else "ss"
+    high, low = table[worse]["step_3sigma_mv"], table[better]["step_3sigma_mv"]
+    assert high > 1.05 * low
+
+    between = one_width(chosen, 0.6e-6, step_limit=(high + low) / 2 * 1e-3, range_floor=0,
+                        step_corners=("ss", "ff"))
+    assert between.width is None
+    assert f"the {worse} step with its 3 sigma spread is {high:.3f} mV" in between.reason
+
+    above = one_width(chosen, 0.6e-6, step_limit=high * 1.0001e-3, range_floor=0, step_corners=("ss", "ff"))
+    assert above.width == pytest.approx(0.6e-6)
+    assert f"step with 3 sigma spread {high:.3f} mV" in above.reason
+
+
 def test_no_width_meets_both(stages):
     noisy = {corner: replace(stage, sigma_tdn=0.15, sigma_tdp=0.15) for corner, stage in stages.items()}
     result = delay.sizing(noisy, accept=None, width_max=3e-6)
     assert result.width is None
-    match = re.search(r"range at (\w+) is (-?[\d.]+) mV, ([\d.]+) mV short of 6.5 mV", result.reason)
-    assert match
-    assert float(match.group(2)) + float(match.group(3)) == pytest.approx(6.5, abs=2e-3)
+    match = re.search(r"at W = ([\d.]+) um the range at (\w+) is (-?[\d.]+) mV", result.reason)
+    assert match, result.reason
     assert "noise left out" in result.reason
+
+    # The range grows with width, so the best width is the widest that keeps
+    # the ff step, and the message names the lowest corner there.
+    width = float(match.group(1)) * 1e-6
+    assert at(noisy, width)["ff"]["step_3sigma_mv"] <= 1.8
+    assert at(noisy, width + 5e-9)["ff"]["step_3sigma_mv"] > 1.8
+    table = at(noisy, width)
+    lowest = min(table, key=lambda corner: table[corner]["range_mv"])
+    assert match.group(2) == lowest
+    assert float(match.group(3)) == pytest.approx(table[lowest]["range_mv"], abs=1e-3)
 
 
 def test_chosen_width_keeps_both_budgets(stages):
