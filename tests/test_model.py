@@ -40,6 +40,19 @@ WORKED = {"td0": 1134e-9, "td1": 1114.2e-9, "td7": 995.4e-9,
         "g0": 19710e-9, "g1": 19561.5e-9, "step0": 1.004566e-3, "step1": 1.012192e-3}
 
 
+# The same stage with a current part in sigma_tdp. The varactor part is
+# 5 % x 8 / (12 + 8) = 0.02, so 0.015 of M0p current makes sigma_tdp 0.025.
+SPREAD = dict(ROUND, sigma_tdp=0.025)
+
+# Shares of the delay set by each starving current
+# set_n    = 1.2 x 60                             = 72 ns
+# set_p(1) = 0.5 x 66                             = 33 ns
+# set_p(0) = 33 - 0.9 x 19.8                      = 15.18 ns
+# G(0)     = 15 x (7 x 33 + 2 x 33) + 20 x 9 x 72 = 4455 + 12960 = 17415 ns/V
+# G(1)     = 15 x ((15.18 + 33) / 2 + 6 x 33 + 66) + 12960 = 17281.35 ns/V
+SHARES = dict(kappa_n=1.2, kappa_p=0.5, kappa_v=0.9)
+
+
 @pytest.fixture
 def stage():
     return Stage(**ROUND)
@@ -140,6 +153,30 @@ def test_eq7_and_eq8_as_written(stage):
     sigma7 = math.sqrt(delay.variance_difference(stage, 7))
     shift = 1134e-9 - 995.4e-9
     assert math.isclose(delay.range_eq8(stage), (shift - 3 * sigma7) / delay.gain(stage, 7), rel_tol=1e-6)
+
+
+def test_gain_weighs_the_delay_each_current_sets():
+    shared = Stage(**ROUND, **SHARES)
+    assert math.isclose(delay.set_by_idn(shared), 72e-9, rel_tol=1e-9)
+    assert math.isclose(delay.set_by_idp(shared, 0), 15.18e-9, rel_tol=1e-9)
+    assert math.isclose(delay.gain(shared, 0), 17415e-9, rel_tol=1e-9)
+    assert math.isclose(delay.gain(shared, 1), 17281.35e-9, rel_tol=1e-9)
+    assert math.isclose(delay.step(shared, 0), 19.8 / 17415, rel_tol=1e-6)
+    assert math.isclose(delay.line_delay(shared, 1), 1114.2e-9, rel_tol=1e-9)
+
+
+def test_mismatch_follows_the_delay_each_current_sets():
+    # CSIp at bit 1: 0.015 x 33 ns from M0p and 0.02 x 66 ns from the varactor
+    shared = Stage(**SPREAD, **SHARES)
+    csip = math.hypot(0.015 * 33e-9, 0.02 * 66e-9)
+    csin = 0.02 * 72e-9
+    assert math.isclose(delay.variance_mismatch(shared, 0), 9 * (csip ** 2 + csin ** 2), rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("name", ["kappa_n", "kappa_p", "kappa_v"])
+def test_share_must_be_positive(stage, name):
+    with pytest.raises(ValueError, match=name):
+        delay.checked(replace(stage, **{name: 0.0}))
 
 
 def test_width_scales_the_varactor(stage):

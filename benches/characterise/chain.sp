@@ -62,6 +62,28 @@ xm2 vdd 0 sm1 mm2 sm2 vcnm vcpm vdd stage
 xm3 vdd 0 sm2 mm3 sm3 vcnm vcpm vdd stage
 xm4 vdd 0 sm3 mm4 sm4 vcnm vcpm vdd stage
 
+* one bias moved alone, as in VCDL+ and VCDL-
+xq1 vdd 0 clk mq1 sq1 vcnp vcp vdd stage
+xq2 vdd 0 sq1 mq2 sq2 vcnp vcp vdd stage
+xq3 vdd 0 sq2 mq3 sq3 vcnp vcp vdd stage
+xr1 vdd 0 clk mr1 sr1 vcnm vcp vdd stage
+xr2 vdd 0 sr1 mr2 sr2 vcnm vcp vdd stage
+xr3 vdd 0 sr2 mr3 sr3 vcnm vcp vdd stage
+xu1 vdd 0 clk mu1 su1 vcn vcpp vdd stage
+xu2 vdd 0 su1 mu2 su2 vcn vcpp vdd stage
+xu3 vdd 0 su2 mu3 su3 vcn vcpp vdd stage
+xw1 vdd 0 clk mw1 sw1 vcn vcpm vdd stage
+xw2 vdd 0 sw1 mw2 sw2 vcn vcpm vdd stage
+xw3 vdd 0 sw2 mw3 sw3 vcn vcpm vdd stage
+
+* pfet bias moved alone, bit 0 on the second stage
+xy1 vdd 0 clk my1 sy1 vcn vcpp vdd stage
+xy2 vdd 0 sy1 my2 sy2 vcn vcpp 0   stage
+xy3 vdd 0 sy2 my3 sy3 vcn vcpp vdd stage
+xz1 vdd 0 clk mz1 sz1 vcn vcpm vdd stage
+xz2 vdd 0 sz1 mz2 sz2 vcn vcpm 0   stage
+xz3 vdd 0 sz2 mz3 sz3 vcn vcpm vdd stage
+
 * CSIp driven by a falling step
 xb1p vdd 0 clkb sb1 vcp starved_inverter_p
 vqb  sb1 gb1 0
@@ -71,6 +93,7 @@ xb3  vdd 0 sb2 mb3 sb3 vcn vcp vdd stage
 
 .save v(clk) v(clkb) v(ma1) v(sa1) v(ma2) v(sa2) v(mc2) v(sc2) v(sb1)
 .save v(sp1) v(sp2) v(sp3) v(sm1) v(sm2)
+.save v(sq1) v(sq2) v(sr1) v(sr2) v(su1) v(su2) v(sw1) v(sw2) v(sy1) v(sy2) v(sz1) v(sz2)
 .save @m.xa2.xn.xm1n.msky130_fd_pr__nfet_01v8_lvt[id] @m.xa2.xn.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xa2.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xa2.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xc2.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xc2.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -99,6 +122,18 @@ meas tran tsp1  when v(sp1)=$&half  rise=1
 meas tran tsp2  when v(sp2)=$&half  rise=1
 meas tran tsm1  when v(sm1)=$&half  rise=1
 meas tran tsm2  when v(sm2)=$&half  rise=1
+meas tran tsq1  when v(sq1)=$&half  rise=1
+meas tran tsq2  when v(sq2)=$&half  rise=1
+meas tran tsr1  when v(sr1)=$&half  rise=1
+meas tran tsr2  when v(sr2)=$&half  rise=1
+meas tran tsu1  when v(su1)=$&half  rise=1
+meas tran tsu2  when v(su2)=$&half  rise=1
+meas tran tsw1  when v(sw1)=$&half  rise=1
+meas tran tsw2  when v(sw2)=$&half  rise=1
+meas tran tsy1  when v(sy1)=$&half  rise=1
+meas tran tsy2  when v(sy2)=$&half  rise=1
+meas tran tsz1  when v(sz1)=$&half  rise=1
+meas tran tsz2  when v(sz2)=$&half  rise=1
 
 * channel charge into each output until it crosses
 let in_mid  = @m.xa2.xn.xm1n.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xa2.xn.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -120,7 +155,12 @@ let tdp    = tsa2 - tma2
 let tdp0   = tsc2 - tmc2
 let tstage = tsa2 - tsa1
 let gain   = ((tsp2 - tsp1) - (tsm2 - tsm1)) / dv
-print tsn tsp tdn tdp tdp0 tstage gain q_mid q_out q_out0 q_var q_var0
+
+* stage delay moved by each starving current alone
+let gain_n  = ((tsq2 - tsq1) - (tsr2 - tsr1)) / dv
+let gain_p  = ((tsu2 - tsu1) - (tsw2 - tsw1)) / dv
+let gain_p0 = ((tsy2 - tsy1) - (tsz2 - tsz1)) / dv
+print tsn tsp tdn tdp tdp0 tstage gain gain_n gain_p gain_p0 q_mid q_out q_out0 q_var q_var0
 quit
 .endc
 .end

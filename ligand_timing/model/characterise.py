@@ -37,6 +37,7 @@ STOPPED = ("chain", "line")
 EXPECTED_STOP = re.compile(r"^\s*tran simulation interrupted\s*$")
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^([np])(\d+)$")
+VARACTOR_SAMPLE = re.compile(r"^(on|off)(\d+)$")
 PROBE = re.compile(r"@m\.((?:x\w+\.)*)x(\w+)\.m(sky130_fd_pr__\w+)\[(\w+)\]", re.IGNORECASE)
 STAGE_NET = re.compile(r"^(mid|st)([1-9]\d*)(?:__\S*)?$", re.IGNORECASE)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -44,7 +45,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 EXPECTED = {
     "operating_point": ("idn", "gmn", "idp", "gmp", "cell_n", "cell_p", "tail", "head"),
     "varactor":        ("cvar_on", "cvar_off", "v_on", "v_off"),
-    "chain":           ("tsn", "tsp", "tdn", "tdp", "tdp0", "tstage", "gain",
+    "chain":           ("tsn", "tsp", "tdn", "tdp", "tdp0", "tstage", "gain", "gain_n", "gain_p", "gain_p0",
                         "q_mid", "q_out", "q_out0", "q_var", "q_var0"),
     "line":            ("td0", "td1", "td7", "gain0", "gain7"),
 }
@@ -207,6 +208,22 @@ def mismatch_samples(values):
     return [currents["n"][k] for k in sorted(currents["n"])], [currents["p"][k] for k in sorted(currents["p"])]
 
 
+def varactor_samples(values):
+    """Relative spread of the varactor's switched capacitance, Cvar(1) - Cvar(0)."""
+    charges = {"on": {}, "off": {}}
+    for name, value in values.items():
+        match = VARACTOR_SAMPLE.match(name)
+        if match:
+            charges[match.group(1)][int(match.group(2))] = value
+    for kind, found in charges.items():
+        if sorted(found) != list(range(1, SAMPLES + 1)):
+            raise CharacterisationError(f"varactor_mismatch: {len(found)} of {SAMPLES} {kind} charges were printed")
+    switched = [charges["on"][k] - charges["off"][k] for k in range(1, SAMPLES + 1)]
+    if min(switched) <= 0:
+        raise CharacterisationError("varactor_mismatch: a varactor holds no more charge at bit 1 than at bit 0")
+    return statistics.stdev(switched) / statistics.mean(switched)
+
+
 # ---------------------------------------------------------------------------
 # Parameters from the measurements
 # ---------------------------------------------------------------------------
@@ -215,7 +232,7 @@ def require(condition, corner, text):
         raise CharacterisationError(f"{corner}: {text}")
 
 
-def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device):
+def parameters(corner, vdd, temp, op, var, chain, line, mismatch, varactor_spread, extra, device):
     half = vdd / 2
 
     # sanity of what was read
@@ -224,8 +241,9 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device)
     require(abs(var["v_on"] - half) < 1e-3 and abs(var["v_off"] - half) < 1e-3, corner,
             "the varactor ramp did not reach vdd/2")
     require(var["cvar_on"] > var["cvar_off"] > 0, corner, "cvar_on must exceed cvar_off, both positive")
-    for name in ("tsn", "tsp", "tdn", "tdp", "tdp0", "q_mid", "q_out", "q_out0", "gain"):
+    for name in ("tsn", "tsp", "tdn", "tdp", "tdp0", "q_mid", "q_out", "q_out0", "gain", "gain_n", "gain_p"):
         require(chain[name] > 0, corner, f"{name} = {chain[name]} is not positive")
+    require(chain["gain_p"] > chain["gain_p0"], corner, "a cleared bit did not lower the Idp part of the gain")
 
     # loads of the schematic chain
     cl1 = chain["q_mid"] / half
@@ -233,6 +251,12 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device)
     require(cl2 > 0, corner, "the varactor share exceeds the CSIp load")
     nu_n = chain["tsn"] * op["idn"] / cl1
     nu_p = chain["tsp"] * op["idp"] / (cl2 + var["cvar_on"])
+
+    # delay each starving current sets, from its bias moved alone
+    gm_id_n, gm_id_p = op["gmn"] / op["idn"], op["gmp"] / op["idp"]
+    kappa_n = chain["gain_n"] / (gm_id_n * chain["tdn"])
+    kappa_p = chain["gain_p"] / (gm_id_p * chain["tdp"])
+    kappa_v = (chain["gain_p"] - chain["gain_p0"]) / (gm_id_p * (chain["tdp"] - chain["tdp0"]))
 
     idn_samples, idp_samples = mismatch
     sigma_idn = statistics.stdev(idn_samples) / statistics.mean(idn_samples)
@@ -245,18 +269,19 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device)
 
     stage = checked(Stage(
         vdd=vdd, idn=op["idn"], idp=op["idp"],
-        gm_id_n=op["gmn"] / op["idn"], gm_id_p=op["gmp"] / op["idp"],
+        gm_id_n=gm_id_n, gm_id_p=gm_id_p,
         cl1=cl1_line, cl2=cl2_line, cvar_on=var["cvar_on"], cvar_off=var["cvar_off"],
         nu_n=nu_n, nu_p=nu_p,
         eta_n=chain["tdn"] / chain["tsn"] - 1, eta_p=chain["tdp"] / chain["tsp"] - 1,
         eta_v=(chain["tdp"] - chain["tdp0"]) * op["idp"] / (nu_p * (var["cvar_on"] - var["cvar_off"])) - 1,
         sigma_tdn=sigma_idn, sigma_tdp=math.sqrt(sigma_idp ** 2 + (VARACTOR_SIGMA * share) ** 2),
-        N=STAGES, sigma_cvar=VARACTOR_SIGMA, var_w=device.w * 1e-9, var_l=device.l * 1e-9, temp=temp))
+        N=STAGES, sigma_cvar=VARACTOR_SIGMA, var_w=device.w * 1e-9, var_l=device.l * 1e-9, temp=temp,
+        kappa_n=kappa_n, kappa_p=kappa_p, kappa_v=kappa_v))
 
     # the model against the chain it came from, without wiring
     schematic = Stage(**{**stage.__dict__, "cl1": cl1, "cl2": cl2})
     step_model = tdp(schematic, 1) - tdp(schematic, 0)
-    gain_model = schematic.gm_id_n * chain["tdn"] + schematic.gm_id_p * chain["tdp"]
+    gain_model = gm_id_n * kappa_n * chain["tdn"] + gm_id_p * kappa_p * chain["tdp"]
     checks = {
         "tdp_bit0_ns":        {"chain": chain["tdp0"] * 1e9, "model": tdp(schematic, 0) * 1e9},
         "stage_step_ns":      {"chain": (chain["tdp"] - chain["tdp0"]) * 1e9, "model": step_model * 1e9},
@@ -283,8 +308,11 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, extra, device)
         "tail_v": op["tail"], "head_v": op["head"],
         "tsn_s": chain["tsn"], "tsp_s": chain["tsp"], "tdn_s": chain["tdn"], "tdp_s": chain["tdp"],
         "tdp_bit0_s": chain["tdp0"], "stage_s": chain["tstage"], "stage_gain_s_per_v": chain["gain"],
+        "stage_gain_n_s_per_v": chain["gain_n"], "stage_gain_p_s_per_v": chain["gain_p"],
+        "stage_gain_p_bit0_s_per_v": chain["gain_p0"],
+        "stage_unset_share": 1 - (kappa_n * chain["tdn"] + kappa_p * chain["tdp"]) / chain["tstage"],
         "cl1_chain_f": cl1, "cl2_chain_f": cl2,
-        "sigma_idn": sigma_idn, "sigma_idp": sigma_idp,
+        "sigma_idn": sigma_idn, "sigma_idp": sigma_idp, "sigma_cvar_kit": varactor_spread,
         "idn_samples_a": idn_samples, "idp_samples_a": idp_samples,
     }
     return stage, measured, checks
@@ -317,7 +345,8 @@ def characterise(names=None, views=ROOT / "build" / "netlist", extracted=None, j
             nominal = header(corner, process, vdd, temp, library)
             spread = header(corner, MISMATCH.get(process, f"{process}_mm"), vdd, temp, library)
             for deck, head in (("line", nominal), ("chain", nominal), ("mismatch", spread),
-                               ("operating_point", nominal), ("varactor", nominal)):
+                               ("varactor_mismatch", spread), ("operating_point", nominal),
+                               ("varactor", nominal)):
                 runs[corner, deck] = pool.submit(run_deck, deck, head, views, varactor)
         results = {key: future.result() for key, future in runs.items()}
 
@@ -326,7 +355,8 @@ def characterise(names=None, views=ROOT / "build" / "netlist", extracted=None, j
         process, vdd, temp = table[corner]
         stage, measured, checks = parameters(
             corner, vdd, temp, results[corner, "operating_point"], results[corner, "varactor"],
-            results[corner, "chain"], results[corner, "line"], mismatch_samples(results[corner, "mismatch"]), extra, device)
+            results[corner, "chain"], results[corner, "line"], mismatch_samples(results[corner, "mismatch"]),
+            varactor_samples(results[corner, "varactor_mismatch"]), extra, device)
         output[corner] = {
             "process": process, "vdd": vdd, "temp": temp,
             "parameters": stage.__dict__.copy(),
@@ -359,13 +389,15 @@ def shown(path):
 
 def report(data):
     print(f"{'corner':<7}{'idn nA':>8}{'idp nA':>8}{'gm/Id n':>9}{'gm/Id p':>9}{'cl1 fF':>8}{'cl2 fF':>8}"
-          f"{'von fF':>8}{'voff fF':>8}{'nu_n':>7}{'nu_p':>7}{'eta_n':>7}{'eta_p':>7}{'s_tdn':>7}{'s_tdp':>7}")
+          f"{'von fF':>8}{'voff fF':>8}{'nu_n':>7}{'nu_p':>7}{'eta_n':>7}{'eta_p':>7}{'s_tdn':>7}{'s_tdp':>7}"
+          f"{'k_n':>7}{'k_p':>7}{'k_v':>7}{'s_var':>7}")
     for corner, entry in data["corners"].items():
         p = entry["parameters"]
         print(f"{corner:<7}{p['idn'] * 1e9:>8.1f}{p['idp'] * 1e9:>8.1f}{p['gm_id_n']:>9.2f}{p['gm_id_p']:>9.2f}"
               f"{p['cl1'] * 1e15:>8.2f}{p['cl2'] * 1e15:>8.2f}{p['cvar_on'] * 1e15:>8.2f}"
               f"{p['cvar_off'] * 1e15:>8.2f}{p['nu_n']:>7.3f}{p['nu_p']:>7.3f}{p['eta_n']:>7.3f}"
-              f"{p['eta_p']:>7.3f}{p['sigma_tdn']:>7.3f}{p['sigma_tdp']:>7.3f}")
+              f"{p['eta_p']:>7.3f}{p['sigma_tdn']:>7.3f}{p['sigma_tdp']:>7.3f}"
+              f"{p['kappa_n']:>7.3f}{p['kappa_p']:>7.3f}{p['kappa_v']:>7.3f}{entry['measured']['sigma_cvar_kit']:>7.4f}")
     for corner, entry in data["corners"].items():
         for name, check in entry["checks"].items():
             print(f"check {corner} {name:<22} chain {check['chain']:>9.3f}  model {check['model']:>9.3f}"

@@ -58,6 +58,9 @@ class Stage:
     alpha_n: float = None
     alpha_p: float = None
     eta_v: float = None  # shape factor of the varactor's share; None takes eta_p
+    kappa_n: float = None  # stage delay set by Idn, over tdn; None takes 1
+    kappa_p: float = None  # stage delay set by Idp, over tdp at bit 1
+    kappa_v: float = None  # share of a cleared varactor's delay set by Idp
 
     def cvar(self, bit):
         return self.cvar_on if bit else self.cvar_off
@@ -67,7 +70,8 @@ class Stage:
         return self.alpha_n is not None and self.alpha_p is not None
 
 
-OPTIONAL = ("var_w", "var_l", "alpha_n", "alpha_p", "eta_v")
+OPTIONAL = ("var_w", "var_l", "alpha_n", "alpha_p", "eta_v", "kappa_n", "kappa_p", "kappa_v")
+SHARES = ("kappa_n", "kappa_p", "kappa_v")
 POSITIVE = ("vdd", "idn", "idp", "gm_id_n", "gm_id_p", "cl1", "cl2", "cvar_on", "cvar_off", "nu_n", "nu_p")
 
 
@@ -84,6 +88,9 @@ def checked(stage):
             raise ValueError(f"{name} must be positive, not {getattr(stage, name)}")
     if stage.eta_n <= -1 or stage.eta_p <= -1 or (stage.eta_v is not None and stage.eta_v <= -1):
         raise ValueError("eta must stay above -1")
+    for name in SHARES:
+        if getattr(stage, name) is not None and getattr(stage, name) <= 0:
+            raise ValueError(f"{name} must be positive, not {getattr(stage, name)}")
     if min(stage.sigma_tdn, stage.sigma_tdp, stage.sigma_cvar) < 0:
         raise ValueError("a sigma is negative")
     if stage.cvar_on <= stage.cvar_off:
@@ -142,17 +149,39 @@ def line_delay(stage, word):
 
 
 # ---------------------------------------------------------------------------
+# Delay set by the starving currents
+# ---------------------------------------------------------------------------
+def fraction(value):
+    return 1.0 if value is None else value
+
+
+def set_by_idn(stage):
+    """Stage delay that scales with 1/Idn (s). It can exceed tdn, because the
+    mid edge that Idn sets also paces the following CSIp."""
+    return fraction(stage.kappa_n) * tdn(stage)
+
+
+def set_by_idp(stage, bit):
+    """Stage delay that scales with 1/Idp (s). The series switch and the input
+    edge set the rest of tdp, so a cleared bit takes off only kappa_v of its
+    own delay."""
+    cleared = tdp(stage, 1) - tdp(stage, bit)
+    return fraction(stage.kappa_p) * tdp(stage, 1) - fraction(stage.kappa_v) * cleared
+
+
+# ---------------------------------------------------------------------------
 # Gain and step (eq. 3)
 # ---------------------------------------------------------------------------
 def gain(stage, x):
     """d(Td+ - Td-)/dV with x bits cleared on the slower line, the other at all ones.
 
-    tdp of each trimmable stage is the mean over both lines, as eq. 3 takes it.
+    Each starving device weighs only the delay it sets. Without kappa this is
+    eq. 3, with tdp of each trimmable stage the mean over both lines.
     """
     slow = as_word(stage, x)
-    mean_tdp = sum(tdp(stage, bit) + tdp(stage, 1) for bit in slow) / 2
-    return (stage.gm_id_p * (mean_tdp + 2 * tdp(stage, 1))
-            + stage.gm_id_n * (stage.N + 2) * tdn(stage))
+    mean_p = sum(set_by_idp(stage, bit) + set_by_idp(stage, 1) for bit in slow) / 2
+    return (stage.gm_id_p * (mean_p + 2 * set_by_idp(stage, 1))
+            + stage.gm_id_n * (stage.N + 2) * set_by_idn(stage))
 
 
 def step(stage, x):
@@ -165,12 +194,36 @@ def step(stage, x):
 # ---------------------------------------------------------------------------
 # Mismatch and noise (eqs. 4 to 6)
 # ---------------------------------------------------------------------------
+def varactor_sigma_p(stage):
+    """The varactor part of sigma_tdp, its spread times its share of the load."""
+    return stage.sigma_cvar * (stage.cvar_on / (stage.cl2 + stage.cvar_on))
+
+
+def current_sigma_p(stage):
+    """The M0p current part of sigma_tdp, with the varactor part taken out."""
+    rest = stage.sigma_tdp ** 2 - varactor_sigma_p(stage) ** 2
+    if rest < -1e-12:
+        raise ValueError("sigma_tdp is smaller than its own varactor part")
+    return math.sqrt(max(rest, 0.0))
+
+
+def spread_n(stage):
+    """Delay spread (s) of one stage from its M0n current."""
+    return stage.sigma_tdn * set_by_idn(stage)
+
+
+def spread_p(stage, bit):
+    """Delay spread (s) of one CSIp. The current part follows the delay set
+    by Idp, the varactor part the whole delay."""
+    return math.hypot(current_sigma_p(stage) * set_by_idp(stage, bit), varactor_sigma_p(stage) * tdp(stage, bit))
+
+
 def variance_mismatch(stage, word=0):
-    """Eq. 4, with each CSIp taken at its own bit. It reduces to the paper's
-    (N + 2)(sigma_tdp^2 + sigma_tdn^2) when every bit is 1."""
+    """Eq. 4, with each CSIp taken at its own bit. Without kappa it reduces
+    to the paper's (N + 2)(sigma_tdp^2 + sigma_tdn^2) when every bit is 1."""
     bits = as_word(stage, word)
-    sp = [stage.sigma_tdp * tdp(stage, bit) for bit in bits] + [stage.sigma_tdp * tdp(stage, 1)] * 2
-    return sum(value ** 2 for value in sp) + (stage.N + 2) * (stage.sigma_tdn * tdn(stage)) ** 2
+    sp = [spread_p(stage, bit) for bit in bits] + [spread_p(stage, 1)] * 2
+    return sum(value ** 2 for value in sp) + (stage.N + 2) * spread_n(stage) ** 2
 
 
 def variance_noise(stage):
@@ -198,28 +251,26 @@ def offset_sigma(stage, x=0, kmis=1.0, knoise=1.0):
     return math.sqrt(variance_difference(stage, x, kmis, knoise)) / gain(stage, x)
 
 
-def current_sigma_p(stage):
-    """The M0p current part of sigma_tdp, with the varactor part taken out."""
-    share = stage.cvar_on / (stage.cl2 + stage.cvar_on)
-    rest = stage.sigma_tdp ** 2 - (stage.sigma_cvar * share) ** 2
-    if rest < -1e-12:
-        raise ValueError("sigma_tdp is smaller than its own varactor part")
-    return math.sqrt(max(rest, 0.0))
-
-
 def step_sigma(stage, x):
     """Spread of step(x) over mismatch samples (V).
 
-    The step's delay is (1 + eta_p) nu_p dCvar / Idp of one stage, so it
-    spreads with the M0p current and the varactor. The gain spreads with
-    every stage of both lines.
+    The step's delay is (1 + eta_v) nu_p dCvar / Idp of one stage, of which
+    kappa_v scales with Idp, so it spreads with that share of the M0p current
+    and with the whole varactor. The gain spreads with the delay each
+    starving current sets in every stage of both lines, each line taking
+    half of it.
     """
-    delta = current_sigma_p(stage) ** 2 + stage.sigma_cvar ** 2
+    kappa_v = fraction(stage.kappa_v)
+    delta = (kappa_v * current_sigma_p(stage)) ** 2 + stage.sigma_cvar ** 2
+
     slow = as_word(stage, x)
-    halves = [tdp(stage, bit) for bit in slow] + [tdp(stage, 1)] * (stage.N + 4)
-    spread = (sum((stage.gm_id_p * value / 2 * stage.sigma_tdp) ** 2 for value in halves)
-              + 2 * (stage.N + 2) * (stage.gm_id_n * tdn(stage) / 2 * stage.sigma_tdn) ** 2)
-    relative = math.sqrt(delta + spread / gain(stage, x) ** 2)
+    bits = list(slow) + [1] * (stage.N + 4)
+    varactor = varactor_sigma_p(stage)
+    spread_gain = sum((stage.gm_id_p / 2 * math.hypot(current_sigma_p(stage) * set_by_idp(stage, bit),
+                                                     kappa_v * varactor * tdp(stage, bit))) ** 2 for bit in bits)
+    spread_gain += 2 * (stage.N + 2) * (stage.gm_id_n / 2 * spread_n(stage)) ** 2
+
+    relative = math.sqrt(delta + spread_gain / gain(stage, x) ** 2)
     return step(stage, x) * relative
 
 
@@ -257,6 +308,7 @@ def scaled(stage, width):
     share = on / (stage.cl2 + on)
     sigma = math.sqrt(current ** 2 + (stage.sigma_cvar * share) ** 2)
     return replace(stage, cvar_on=on, cvar_off=off, sigma_tdp=sigma, var_w=width)
+
 
 
 # ---------------------------------------------------------------------------
