@@ -179,6 +179,52 @@ def test_share_must_be_positive(stage, name):
         delay.checked(replace(stage, **{name: 0.0}))
 
 
+# ---------------------------------------------------------------------------
+# Step spread
+# ---------------------------------------------------------------------------
+# A step is the delay one cleared varactor takes off its stage, over the
+# gain. The delay spreads with the M0p current (0.015) and the varactor
+# (0.05). Each of the 18 CSIp and 18 CSIn of both lines adds gm/I x td / 2 to
+# the gain, which spreads with that half's own delay spread.
+def test_step_spread_by_hand():
+    spread = Stage(**SPREAD)
+
+    gain0 = 19710.0
+    halves = 18 * (15 * 66 / 2 * 0.025) ** 2 + 18 * (20 * 60 / 2 * 0.02) ** 2
+    hand0 = 19.8 / gain0 * math.sqrt(0.015 ** 2 + 0.05 ** 2 + halves / gain0 ** 2)
+    assert math.isclose(delay.step_sigma(spread, 0), hand0, rel_tol=1e-6)
+
+    # two bits cleared on the slower line
+    gain2 = 15 * ((2 * 46.2 + 5 * 66 + 7 * 66) / 2 + 2 * 66) + 20 * 9 * 60
+    halves = (2 * (15 * 46.2 / 2 * 0.025) ** 2 + 16 * (15 * 66 / 2 * 0.025) ** 2
+              + 18 * (20 * 60 / 2 * 0.02) ** 2)
+    hand2 = 19.8 / gain2 * math.sqrt(0.015 ** 2 + 0.05 ** 2 + halves / gain2 ** 2)
+    assert math.isclose(delay.step_sigma(spread, 2), hand2, rel_tol=1e-6)
+
+
+def test_step_spread_by_hand_with_shares():
+    # kappa_v of the step's delay follows M0p, all of it follows the varactor.
+    # A half's gain share moves with the delay its current sets, and with
+    # kappa_v of the varactor's part.
+    shared = Stage(**SPREAD, **SHARES)
+    gain0 = 17415.0
+    csip = 15 / 2 * math.hypot(0.015 * 33, 0.9 * 0.02 * 66)
+    csin = 20 / 2 * 0.02 * 72
+    halves = 18 * csip ** 2 + 18 * csin ** 2
+    hand = 19.8 / gain0 * math.sqrt((0.9 * 0.015) ** 2 + 0.05 ** 2 + halves / gain0 ** 2)
+    assert math.isclose(delay.step_sigma(shared, 0), hand, rel_tol=1e-6)
+
+
+def test_step_spread_follows_the_varactor_spread():
+    spread = Stage(**SPREAD)
+    kit = delay.with_varactor_sigma(spread, 0.004)
+    assert math.isclose(delay.current_sigma_p(kit), 0.015, rel_tol=1e-9)
+    assert math.isclose(kit.sigma_tdp, math.hypot(0.015, 0.004 * 0.4), rel_tol=1e-9)
+    halves = 18 * (15 * 66 / 2 * kit.sigma_tdp) ** 2 + 18 * (20 * 60 / 2 * 0.02) ** 2
+    hand = 19.8 / 19710 * math.sqrt(0.015 ** 2 + 0.004 ** 2 + halves / 19710 ** 2)
+    assert math.isclose(delay.step_sigma(kit, 0), hand, rel_tol=1e-6)
+
+
 def test_width_scales_the_varactor(stage):
     wide = delay.scaled(stage, 2e-6)
     assert math.isclose(wide.cvar_on, 16e-15) and math.isclose(wide.cvar_off, 4e-15)

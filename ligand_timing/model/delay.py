@@ -310,6 +310,15 @@ def scaled(stage, width):
     return replace(stage, cvar_on=on, cvar_off=off, sigma_tdp=sigma, var_w=width)
 
 
+def with_varactor_sigma(stage, sigma_cvar):
+    """The stage with another relative spread of the varactor, its current
+    part of sigma_tdp kept."""
+    if sigma_cvar < 0:
+        raise ValueError(f"a spread can't be negative, not {sigma_cvar}")
+    current = current_sigma_p(stage)
+    sigma = math.hypot(current, sigma_cvar * (stage.cvar_on / (stage.cl2 + stage.cvar_on)))
+    return replace(stage, sigma_cvar=sigma_cvar, sigma_tdp=sigma)
+
 
 # ---------------------------------------------------------------------------
 # Varactor sizing
@@ -328,9 +337,11 @@ class Sizing:
 def figures(stage, zeta=ZETA):
     """Step, spread, offset and range of one stage set (mV)."""
     steps = [step(stage, x) for x in range(stage.N)]
+    largest = max(range(stage.N), key=lambda x: steps[x])
     worst = max(step(stage, x) + zeta * step_sigma(stage, x) for x in range(stage.N))
     return {
         "step_mv":        1e3 * max(steps),
+        "step_sigma_mv":  1e3 * step_sigma(stage, largest),
         "step_min_mv":    1e3 * min(steps),
         "step_3sigma_mv": 1e3 * worst,
         "offset_mv":      1e3 * offset_sigma(stage, 0),
@@ -455,16 +466,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model figures and varactor size from the characterisation.")
     parser.add_argument("--json", default=str(CHARACTERISATION))
     parser.add_argument("--no-size-test", action="store_true", help="skip the device-size test of the width")
+    parser.add_argument("--varactor-sigma", type=float,
+                        help="relative spread of the varactor in place of the characterised one")
     args = parser.parse_args(argv)
     stages = load(args.json)
+    if args.varactor_sigma is not None:
+        stages = {corner: with_varactor_sigma(stage, args.varactor_sigma) for corner, stage in stages.items()}
+        print(f"varactor spread: {100 * args.varactor_sigma:g} % at every corner")
 
-    print(f"{'corner':<8}{'Td ns':>9}{'G ns/mV':>10}{'step mV':>10}{'step+3s':>10}"
+    print(f"{'corner':<8}{'Td ns':>9}{'G ns/mV':>10}{'step mV':>10}{'sigma mV':>10}{'step+3s':>10}"
           f"{'offset mV':>11}{'range mV':>10}{'eq7 mV':>9}")
     for corner, stage in stages.items():
         row = figures(stage)
         print(f"{corner:<8}{row['line_ns']:>9.1f}{row['gain_ns_mv']:>10.3f}{row['step_mv']:>10.3f}"
-              f"{row['step_3sigma_mv']:>10.3f}{row['offset_mv']:>11.3f}{row['range_mv']:>10.3f}"
-              f"{row['eq7_margin_mv']:>9.3f}")
+              f"{row['step_sigma_mv']:>10.4f}{row['step_3sigma_mv']:>10.3f}{row['offset_mv']:>11.3f}"
+              f"{row['range_mv']:>10.3f}{row['eq7_margin_mv']:>9.3f}")
     if not all(stage.has_noise for stage in stages.values()):
         print("noise: left out of eq. 6, the stages carry no alpha")
 
