@@ -5,12 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from ligand_timing import sizing
 from ligand_timing.model import compare, delay
 from ligand_timing.model.delay import Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "line_pair.spice"
 MEASURED = {"line_delay": 400e-9, "gain": 5e-6, "step": 0.8e-3}
+STAGES   = 18
 
 
 class Swapped(Stage):
@@ -23,7 +25,7 @@ class Swapped(Stage):
 # ---------------------------------------------------------------------------
 # Tolerance edges
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("ratio, held", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
+@pytest.mark.parametrize("ratio, held", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
 def test_tolerance_edges(ratio, held):
     model = {name: value * ratio for name, value in MEASURED.items()}
     rows = compare.compare(model, MEASURED)
@@ -55,8 +57,33 @@ def test_missing_netlist_raises(tmp_path):
 # ---------------------------------------------------------------------------
 # Extracted line pair at tt
 # ---------------------------------------------------------------------------
+def starving_widths(path):
+    """Total nfet and pfet width (um) on the pair's inputs, and the varactor widths."""
+    totals, varactors = {"nfet": 0.0, "pfet": 0.0}, []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].upper().startswith("X") or len(tokens) < 6:
+            continue
+        width = next((float(token[2:]) for token in tokens if token.lower().startswith("w=")), None)
+        kind = "nfet" if "nfet" in tokens[5] else "pfet" if "pfet" in tokens[5] else None
+        if width is None or kind is None:
+            continue
+        if tokens[2] in ("inp", "inn"):
+            totals[kind] += width
+        elif kind == "pfet" and tokens[1] == tokens[3]:
+            varactors.append(width)
+    return totals, varactors
+
+
 @pytest.fixture(scope="module")
 def measured_tt():
+    # The study extracts each size set to the same path, so the pair found
+    # there may not be the drawn one.
+    sizes = sizing.load()
+    totals, varactors = starving_widths(EXTRACTED)
+    assert totals == pytest.approx({"nfet": STAGES * sizes["starve_nw"], "pfet": STAGES * sizes["starve_pw"]}), \
+        f"{EXTRACTED} is not of the drawn sizes; run make extract"
+    assert varactors and set(varactors) == {sizes["var_w"]}, f"{EXTRACTED} is not of the drawn varactor"
     return compare.measure(EXTRACTED, "tt")
 
 
