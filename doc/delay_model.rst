@@ -14,31 +14,94 @@ stages and two dummies, the gain follows from gm/I of both starving devices,
 and the offset sigma from the relative spread of both starving currents with
 5 % on the varactor.
 
-One term differs from the paper. The paper scales the whole CSIp delay by one
+Two terms differ from the paper. The paper scales the whole CSIp delay by one
 factor (1 + eta_p), which gave too large a stage step in a chain of the
 starting sizes, because the input edge sets part of the CSIp delay and that
 part does not scale with the load. The run that showed this is not recorded,
 so the size of the error is not given here. The model therefore removes a
 cleared varactor's share with its own factor (1 + eta_v), measured in the same
-chain from the delays with the bit at 1 and at 0. Without eta_v the model is
-the paper's.
+chain from the delays with the bit at 1 and at 0.
+
+The paper also takes every delay as inversely proportional to its own
+starving current, so that a stage adds gm/I n x tdn + gm/I p x tdp to the
+gain. The model instead weighs each gm/I with the delay that its current
+actually sets, kappa_n x tdn for Idn and kappa_p x tdp for Idp, and a cleared
+bit takes kappa_v of its own delay off the Idp part (section 2). The
+mismatch of eq. 4 and the step spread use the same parts. Without eta_v and
+the kappa factors the model is the paper's.
 
 Eq. 7 as the paper writes it is reported as a margin and is negative at every
 corner, as the design review found (R8). The model sizes the varactor by the
-step's own spread at ff and by eq. 8 at every corner instead, and at the
-characterised sizes it finds no width that meets both, in agreement with the
-sizing study (``doc/sizing.rst``).
+step's own spread at ff and by eq. 8 at every corner instead (section 6).
 
-2. Parameters
+2. Delay set by the starving currents
+=====================================
+
+With every delay taken as set by its own current, the stage gain of the
+characterisation chain came out 14, 12 and 17 % above the chain's own at tt,
+ss and ff. The line delays held, so this error alone made the gain 13 to 18 %
+high and the step 10 to 15 % low against the extracted pair (section 4).
+
+The chain therefore also moves each bias alone by 5 mV, the nfet bias in one
+pair of chains and the pfet bias in another, and a third pair moves the pfet
+bias with bit 0 on the stage under test. The delay each current sets is the
+stage delay moved per volt over gm/I of its device, and the kappa factors are
+that delay over tdn, tdp and tdp(1) - tdp(0). The following table gives them
+from ``python3 -m ligand_timing.model.characterise --extracted
+build/extracted/delay_line.spice --jobs 3``, with the stage gain of the
+paper's form and of the chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tdn, tdp (ns)
+     - kappa n, p, v
+     - Stage delay set by neither (%)
+     - M0p drain-source (V)
+     - Stage gain, paper form / chain (ns/mV)
+   * - tt
+     - 4.58, 9.00
+     - 1.22, 0.59, 0.90
+     - 20
+     - 0.27
+     - 0.2015 / 0.1762
+   * - ss
+     - 14.93, 69.74
+     - 0.68, 0.95, 0.97
+     - 9
+     - 0.33
+     - 1.695 / 1.518
+   * - ff
+     - 2.55, 3.90
+     - 1.21, 0.30, 0.45
+     - 34
+     - 0.19
+     - 0.0667 / 0.0572
+
+Only part of the CSIp delay is set by Idp, 59 % at tt and 30 % at ff. The
+rest follows the input edge, which Idn sets, or neither current. The share
+falls with the M0p drain-source voltage at the start of the edge, which is
+consistent with the 2 by 1 um series switch taking over from the 12 um
+starving pfet. The
+Idn part exceeds tdn at tt and ff, because the mid edge that M0n sets also
+paces the following CSIp. The paper's form counts the whole of both half
+delays in the gain, including the 9 to 34 % of the stage set by neither
+current, and so overstates it at every corner. The gains of the two biases
+moved alone sum to the chain's gain with both moved within 0.1 % at every
+corner.
+
+3. Parameters
 =============
 
-The parameters are measured by ``python3 -m ligand_timing.model.characterise
---extracted build/extracted/delay_line.spice`` (``make characterise``) on one
-stage of the drawn sizes inside a short schematic chain, at each corner, and
-the mean wiring of the extracted ``delay_line`` (abutted rows) is added to CL1
-(4.8 fF) and CL2 (5.1 fF). The results are written to
-``ligand_timing/model/characterisation.json`` and are given for the tuned sizes
-in the following table.
+The parameters are measured by the command of section 2 (``make
+characterise``) on one stage of the drawn sizes inside a short schematic
+chain, at each corner, and the mean wiring of the extracted ``delay_line``
+(abutted rows) is added to CL1 (4.8 fF) and CL2 (5.1 fF). The results are
+written to ``ligand_timing/model/characterisation.json`` and are given for
+the tuned sizes in the following table. The kit's varactor spread is the
+relative spread of Cvar(1) - Cvar(0) over 40 mismatch samples of the drawn
+varactor, recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +113,9 @@ in the following table.
      - CL1, CL2 (fF)
      - Cvar bit 1, 0 (fF)
      - eta n, p, v
+     - kappa n, p, v
      - sigma tdn, tdp
+     - Varactor spread, kit (%)
    * - tt
      - 2503
      - 3655
@@ -58,7 +123,9 @@ in the following table.
      - 21.8, 24.8
      - 26.2, 6.9
      - -0.16, 0.17, -0.16
+     - 1.22, 0.59, 0.90
      - 0.043, 0.041
+     - 0.94
    * - ss
      - 847
      - 292
@@ -66,7 +133,9 @@ in the following table.
      - 20.8, 19.6
      - 20.2, 7.3
      - 0.05, -0.09, -0.20
+     - 0.68, 0.95, 0.97
      - 0.053, 0.059
+     - 1.85
    * - ff
      - 5397
      - 11814
@@ -74,16 +143,29 @@ in the following table.
      - 24.9, 29.7
      - 29.6, 6.7
      - -0.13, 0.41, -0.03
+     - 1.21, 0.30, 0.45
      - 0.035, 0.029
+     - 0.40
 
-3. Model against ngspice
+The same run holds the model against a nine-stage schematic line of the
+chain's stage. Gain and step there are within 3 % at every corner, where the
+paper's form gave the gain 11 to 13 % high.
+
+4. Model against ngspice
 ========================
 
 The model is held to the extracted ``line_pair`` cell, run by
 ``ligand_timing/model/line_pair.py`` with both words at all ones and with one
-bit of VCDL+ cleared, within 25 %. The tt comparison is a test
-(``tests/test_compare.py``), and ``make compare`` records every corner in
-``doc/model_vs_ngspice.csv``, from which the following table is taken.
+bit of VCDL+ cleared, within 10 %. The tt comparison is a test
+(``tests/test_compare.py``), which first checks that the extracted pair
+carries the drawn starving and varactor widths. ``python3 -m
+ligand_timing.model.compare --netlist
+build/study/tuned/extracted/line_pair.spice --output
+doc/model_vs_ngspice.csv`` recorded every corner, from which the following
+table is taken. The sizing study extracts each of its sets to
+``build/extracted/line_pair.spice`` in turn and keeps a copy per set, so the
+run took the copy of the drawn set, which is identical to the extraction of
+the committed sizes in a clean build.
 
 .. list-table::
    :header-rows: 1
@@ -94,29 +176,81 @@ bit of VCDL+ cleared, within 25 %. The tt comparison is a test
      - Step, model / ngspice (mV)
    * - tt
      - 142.8 / 143.0 (-0.1 %)
-     - 2.15 / 1.90 (+13.5 %)
-     - 1.27 / 1.41 (-10.4 %)
+     - 1.933 / 1.887 (+2.4 %)
+     - 1.411 / 1.420 (-0.6 %)
    * - ss
-     - 894 / 850 (+5.2 %)
-     - 17.98 / 15.22 (+18.1 %)
-     - 1.27 / 1.49 (-14.9 %)
+     - 894 / 849 (+5.3 %)
+     - 16.00 / 15.28 (+4.7 %)
+     - 1.428 / 1.490 (-4.2 %)
    * - ff
-     - 66.8 / 67.6 (-1.2 %)
-     - 0.711 / 0.629 (+13.0 %)
-     - 1.60 / 1.85 (-13.5 %)
+     - 66.7 / 67.6 (-1.3 %)
+     - 0.628 / 0.633 (-0.7 %)
+     - 1.805 / 1.839 (-1.9 %)
 
-The gain is 13 to 18 % high at every corner, because the model takes every
-delay as inversely proportional to the starving current, and the step is low
-by about the same amount. On the earlier layout, whose nodes carried 9 to
-12 fF of wiring, the gain was 19 to 23 % high. The predicted offset sigma is
-0.94, 1.13 and 1.00 mV at tt, ss and ff (``python3 -m ligand_timing.model.delay``).
-No mismatch samples have been run on the abutted pair yet. On the earlier
-layout the 40-sample study gave 0.85, 1.13 and 0.89 mV.
+The first attempt at the cause (section 2) met 10 % at every corner. Before
+it, the same comparison gave the gain +13.5, +18.1 and +13.0 % and the step
+-10.4, -14.9 and -13.5 % at tt, ss and ff.
 
-4. Limits of the model
+5. Step spread
+==============
+
+The spread of a step over mismatch samples (``step_sigma``) is the step
+times the root sum of squares of three relative terms: kappa_v of the M0p
+current spread and the varactor spread, which move the delay of the one
+cleared varactor, and the spread of the gain, to which each of the 18 CSIp
+and 18 CSIn of both lines adds gm/I times the delay its current sets, over
+two. ``tests/test_model.py`` holds the formula to hand calculations for a
+round-number stage, in the paper's form and with kappa factors. The paper's
+form agreed with the formula as it stood, so no term was changed apart from
+the kappa factors.
+
+The following table compares the spread of the largest ff step (x = 6,
+1.834 mV in the model) with the sizing study's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Varactor spread
+     - ff step sigma (mV)
+   * - Model, ``python3 -m ligand_timing.model.delay``
+     - 5 %
+     - 0.094
+   * - Model, ``python3 -m ligand_timing.model.delay --varactor-sigma 0.004``
+     - 0.4 %
+     - 0.020
+   * - Sizing study on the earlier layout, set tuned (``doc/sizing_results.csv``, ``step_ff_sigma_mv``)
+     - kit
+     - 0.028
+
+The model's figure is 3.4 times the study's, and most of it is the
+paper's 5 % on the varactor, which the kit's mismatch models do not show
+(0.40 % at ff, section 3). With the kit's spread the model is 0.008 mV under
+the study. The switches' own mismatch is not in the model, and at ff the
+switches set most of tdp. The study's figure is from the earlier layout and
+is to be measured again on the abutted pair.
+
+6. Varactor sizing
+==================
+
+``python3 -m ligand_timing.model.delay`` finds no width on the new
+characterisation. The widest varactor that keeps the ff step with its 3 sigma
+spread at 1.8 mV or less is 3.545 um, where the tt range of eq. 8 is
+6.184 mV, 0.316 mV short of 6.5 mV. The study draws 4.2 um, at which the
+model puts the ff step with its spread at 2.115 mV. With the kit's varactor
+spread (``--varactor-sigma 0.004 --no-size-test``) the model chooses
+3.595 um, with a step of 1.632 mV and a tt range of 6.670 mV. The same
+command gives the offset sigma as 0.97, 1.21 and 1.16 mV at tt, ss and ff
+with 5 % on the varactor, and 0.80, 1.10 and 0.91 mV with 0.4 %. On the
+earlier layout the 40-sample study gave 0.85, 1.13 and 0.89 mV.
+
+7. Limits of the model
 ======================
 
 Noise (eq. 5) is not characterised, so the noise factors alpha are unset and
 eq. 6 holds mismatch alone. The switches' own mismatch is not in eq. 4. The
+kappa factors are measured on the schematic chain without wiring and applied
+to the wired loads, and the sizing keeps them as it scales the varactor,
+although the share of the delay set by Idp grows with the load. The
 schematic chain carries no junction areas, so the drain junctions of the
 drawn devices reach the model only through the extracted wiring figures.
