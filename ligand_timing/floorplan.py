@@ -179,6 +179,14 @@ def draw_strip(cell, islands, x, y, body, metal=()):
     for island in islands:
         drawn.append(draw_island(cell, island, x, y, body, metal=metal))
         x += island.length + R["diff.space"]
+
+    # one implant and one lvtn over the whole strip, so that islands of
+    # unequal width leave no notch under the spacing rules
+    x0, x1 = drawn[0].diff[0], drawn[-1].diff[2]
+    top = max(part.diff[3] for part in drawn)
+    implant = "nsdm" if islands[0].kind.startswith("nfet") else "psdm"
+    for layer, grow in ((implant, R["sdm.enclose.diff"]), ("lvtn", R["lvtn.enclose.gate"])):
+        cell.rect(layer, x0 - grow, y - grow, x1 + grow, top + grow)
     return drawn
 
 

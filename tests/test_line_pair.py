@@ -6,10 +6,13 @@ from pathlib import Path
 import pytest
 
 from ligand_timing.model import line_pair
-from ligand_timing.model.line_pair import Job, PairRun, RunError, Setting, parse, pick_steps
+from ligand_timing.model.line_pair import (GAIN_INPUT, Job, PairRun, RunError, Setting, parse, parse_power,
+                                           pick_steps, staircase)
 
 CASE = Path(__file__).parent / "cases" / "line_pair_ff.txt"
 LEAKAGE = Path(__file__).parent / "cases" / "line_pair_leakage.txt"
+POWER = Path(__file__).parent / "cases" / "line_pair_power.txt"
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted" / "line_pair.spice"
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
 SETTINGS = [Setting(0, 0, 0.0), Setting(0, 0, 0.002), Setting(1, 0, 0.0)]
 
@@ -83,6 +86,98 @@ def test_no_leakage_is_no_zero(text):
     delays, _ = parse(text, SETTINGS)
     with pytest.raises(RunError):
         PairRun("ff", None, delays).leakage()
+
+
+# ---------------------------------------------------------------------------
+# Power at the clock rate
+# ---------------------------------------------------------------------------
+def test_power_by_hand():
+    # 1.535 pJ over one period at 52 kHz
+    assert parse_power(POWER.read_text()) == pytest.approx(1.535e-12 * 52e3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("line_pair energy -1.53500E-12", "line_pair energy 1.53500E-12"),
+    ("line_pair energy -1.53500E-12", "line_pair energy 0"),
+    ("line_pair energy -1.53500E-12", "line_pair energy -1.535E-12\nline_pair energy -1.535E-12"),
+    ("line_pair energy -1.53500E-12", "line_pair energy -1.5x5E-12"),
+    ("line_pair energy -1.53500E-12\n", ""),
+    ("line_pair end\n", ""),
+    ("energy              =", "meas tran energy failed!\nenergy ="),
+])
+def test_bad_power_output_refused(old, new):
+    with pytest.raises(RunError):
+        parse_power(POWER.read_text().replace(old, new))
+
+
+def test_power_deck_clocks_two_periods():
+    text = line_pair.power_deck(("line.spice",), "tt")
+    assert "pulse(0 1.0 1e-08 1e-09 1e-09 9.61438e-06 1.92308e-05)" in text
+    assert "meas tran energy integ drawn from=1.92408e-05 to=3.84715e-05" in text
+    assert "let drawn = 1.0*i(vsup) + 1.0*i(vap0)" in text
+
+
+# ---------------------------------------------------------------------------
+# Staircase of both lines, by hand
+# ---------------------------------------------------------------------------
+def staircase_run(plus_steps, minus_steps, plus_gain=(1e-6, 1.4e-6), minus_gain=(2e-6, 2e-6)):
+    """Delays of a made-up pair: each line's gain runs from x = 0 to x = 7."""
+    delays = {}
+    for setting in staircase():
+        x = setting.plus
+        gp = plus_gain[0] + (plus_gain[1] - plus_gain[0]) * x / 7
+        gm = minus_gain[0] + (minus_gain[1] - minus_gain[0]) * x / 7
+        plus = 100e-9 - sum(plus_steps[:x]) + gp * setting.input
+        minus = 100e-9 - sum(minus_steps[:x]) - gm * setting.input
+        delays[setting.name] = (plus, minus)
+    return PairRun("ff", 0, delays)
+
+
+def test_line_gains_are_read_apart():
+    run = staircase_run([1e-9] * 7, [1e-9] * 7)
+    assert run.line_gain("plus", 0) == pytest.approx(1e-6)
+    assert run.line_gain("plus", 7) == pytest.approx(1.4e-6)
+    assert run.line_gain("plus", 3) == pytest.approx(1.4e-6 * 3 / 7 + 1e-6 * 4 / 7)
+    assert run.line_gain("minus", 5) == pytest.approx(2e-6)
+
+
+def test_each_step_referred_through_its_own_gain():
+    # VCDL+ at x = 0 sees 1 + 2 ns/mV; VCDL- at x = 0 sees 2 + 1 ns/mV
+    run = staircase_run([3e-9] + [1e-9] * 6, [1e-9] * 6 + [6e-9])
+    plus, minus = run.line_steps("plus"), run.line_steps("minus")
+    assert plus[0] == pytest.approx(1e-3)
+    assert minus[6] == pytest.approx(6e-9 / (2e-6 + 1e-6))
+    assert max(run.all_steps()) == pytest.approx(2e-3)
+
+
+def test_largest_step_on_either_line():
+    first = staircase_run([1e-9] * 5 + [4.5e-9, 1e-9], [1e-9] * 7)
+    second = staircase_run([1e-9] * 7, [1e-9] * 5 + [4.5e-9, 1e-9])
+    assert max(first.all_steps()) == pytest.approx(4.5e-9 / (1e-6 + 2e-6 + 0.4e-6 * 5 / 7))
+    assert max(second.all_steps()) == pytest.approx(4.5e-9 / 3e-6)
+
+
+def test_staircase_needs_both_gain_settings():
+    run = staircase_run([1e-9] * 7, [1e-9] * 7)
+    del run.delays[Setting(7, 7, GAIN_INPUT).name]
+    with pytest.raises(KeyError):
+        run.line_steps("plus")
+
+
+# ---------------------------------------------------------------------------
+# Largest internal step, held against a tenth of it
+# ---------------------------------------------------------------------------
+@pytest.mark.slow
+@pytest.mark.parametrize("corner, window", [("tt", 4e-6), ("ff", 2e-6), ("ss", 20e-6)])
+def test_largest_step_against_a_tenth(corner, window):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; make extract writes it")
+    step = line_pair.MAX_STEP[corner]
+    runs = [line_pair.run(Job((str(EXTRACTED),), corner, window, tuple(SETTINGS), max_step=size))
+            for size in (step, step / 10)]
+    coarse, fine = runs
+    assert coarse.gain() == pytest.approx(fine.gain(), rel=0.01)
+    assert coarse.step(0) == pytest.approx(fine.step(0), rel=0.01)
 
 
 # ---------------------------------------------------------------------------

@@ -18,9 +18,9 @@ WORKERS     = 4
 GAIN_INPUT  = 0.002
 CLOCK_DELAY = 10e-9
 CLOCK_RISE  = 1e-9
-# A step is about 1 ns of delay at ff and about 40 ns at ss, so the largest
-# time step stays a tenth or less of it at every corner.
-MAX_STEP    = {"tt": 0.1e-9, "ff": 0.1e-9, "ss": 0.4e-9}
+# Largest internal time step of a transient. Each moves gain and step by
+# under 1 % against a tenth of it, which tests/test_line_pair.py holds.
+MAX_STEP    = {"tt": 1e-9, "ff": 0.5e-9, "ss": 4e-9}
 RUN_LIMIT   = 4 * 3600
 
 TAG = "line_pair"
@@ -60,6 +60,16 @@ def sweep(clears=range(TRIMMED + 1), gain_input=GAIN_INPUT):
     return settings
 
 
+def staircase(gain_input=GAIN_INPUT):
+    """Both lines cleared together, x = 0 to 7, with the gain at x = 0 and 7.
+
+    A line's delay does not depend on the other line's word, so one
+    transient gives one setting of each line.
+    """
+    settings = [Setting(x, x, 0.0) for x in range(TRIMMED + 1)]
+    return settings + [Setting(0, 0, gain_input), Setting(TRIMMED, TRIMMED, gain_input)]
+
+
 @dataclass
 class PairRun:
     corner: str
@@ -95,6 +105,34 @@ class PairRun:
     def steps(self):
         return [self.step(x) for x in range(TRIMMED)]
 
+    def line_gain(self, line, x):
+        """Delay change of one line per volt of input in the staircase (s/V),
+        measured at x = 0 and 7 and taken as linear in x between them.
+
+        Both are positive: VCDL+ slows and VCDL- speeds with a positive input.
+        """
+        def measured(at):
+            plus, minus = self.delay(at, at, self.gain_input)
+            base_plus, base_minus = self.delay(at, at)
+            return (plus - base_plus) / self.gain_input if line == "plus" else (base_minus - minus) / self.gain_input
+
+        if line not in ("plus", "minus"):
+            raise ValueError(f"no line {line!r}")
+        low, high = measured(0), measured(TRIMMED)
+        return low + (high - low) * x / TRIMMED
+
+    def line_steps(self, line):
+        """Input-referred steps of one line, x = 0 to 6, with the other line at all ones."""
+        index = 0 if line == "plus" else 1
+        other = "minus" if line == "plus" else "plus"
+        return [step_of(self.delay(x, x)[index], self.delay(x + 1, x + 1)[index],
+                        self.line_gain(line, x) + self.line_gain(other, 0))
+                for x in range(TRIMMED)]
+
+    def all_steps(self):
+        """The 14 steps of both lines."""
+        return self.line_steps("plus") + self.line_steps("minus")
+
     def leakage(self):
         if set(self.power) != {"low", "high"}:
             raise RunError(f"{self.corner} sample {self.sample}: leakage was not run")
@@ -121,8 +159,9 @@ def pick_steps(steps):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None, temp=None):
+def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None, temp=None, max_step=None):
     process, corner_vdd, corner_temp = corners()[corner]
+    step = MAX_STEP[corner] if max_step is None else max_step
     vdd = corner_vdd if vdd is None else vdd
     temp = corner_temp if temp is None else temp
     half = vdd / 2
@@ -180,7 +219,7 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
             lines.append(f"alter vap{i} dc={0 if i < setting.plus else vdd}")
             lines.append(f"alter van{i} dc={0 if i < setting.minus else vdd}")
         lines += [f"stop when v(outp) > {0.9 * vdd:.4g} when v(outn) > {0.9 * vdd:.4g}",
-                  f"tran {MAX_STEP[corner]:.3g} {window:.6g} 0 {MAX_STEP[corner]:.3g}",
+                  f"tran {step:.3g} {window:.6g} 0 {step:.3g}",
                   "delete all",
                   f"meas tran tdp trig v(clk) val={half} rise=1 targ v(outp) val={half} rise=1",
                   f"meas tran tdn trig v(clk) val={half} rise=1 targ v(outn) val={half} rise=1",
@@ -250,19 +289,18 @@ class Job:
     sample: object = None
     leakage: bool = False
     gain_input: float = GAIN_INPUT
+    max_step: float = None
 
     @property
     def seed(self):
         return None if self.sample is None else SEED_BASE + self.sample
 
 
-def run(job, keep=None):
-    """One ngspice process for one corner and sample; keep names a folder for deck and log."""
+def simulate(text, label, keep=None):
+    """ngspice on one deck in a folder of its own; returns what it printed."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RunError("ngspice is not on PATH")
-    text = deck(job.netlists, job.corner, job.window, job.settings, job.seed, job.leakage)
-    label = f"{job.corner}_{'nominal' if job.sample is None else f's{job.sample}'}"
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(keep) if keep else Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
@@ -279,11 +317,108 @@ def run(job, keep=None):
         (folder / f"{label}.log").write_text(output)
     if result.returncode != 0:
         raise RunError(f"{label}: ngspice exited {result.returncode}")
+    return output
+
+
+def run(job, keep=None):
+    """One ngspice process for one corner and sample; keep names a folder for deck and log."""
+    text = deck(job.netlists, job.corner, job.window, job.settings, job.seed, job.leakage, max_step=job.max_step)
+    label = f"{job.corner}_{'nominal' if job.sample is None else f's{job.sample}'}"
+    output = simulate(text, label, keep)
     try:
         delays, power = parse(output, job.settings, job.leakage)
     except RunError as error:
         raise RunError(f"{label}: {error}") from error
     return PairRun(job.corner, job.sample, delays, power, job.gain_input)
+
+
+# ---------------------------------------------------------------------------
+# Power at the clock rate
+# ---------------------------------------------------------------------------
+CLOCK_RATE  = 52e3
+POWER_STEP  = {"tt": 1e-9, "ff": 3e-9, "ss": 1e-9}
+ENERGY_LINE = re.compile(rf"^{TAG} energy ({NUMBER})\s*$")
+
+
+@dataclass(frozen=True)
+class PowerJob:
+    netlists: tuple
+    corner: str
+    input: float = GAIN_INPUT
+    max_step: float = None
+
+
+def power_deck(netlists, corner, input=GAIN_INPUT, max_step=None):
+    """Two clock periods at 52 kHz, words all ones; energy drawn over the second."""
+    process, vdd, temp = corners()[corner]
+    step = POWER_STEP[corner] if max_step is None else max_step
+    half = vdd / 2
+    period = 1 / CLOCK_RATE
+    start = CLOCK_DELAY + period
+    bits = [f"ap{i}" for i in range(TRIMMED)] + [f"an{i}" for i in range(TRIMMED)]
+    supplies = ["vsup", *(f"v{bit}" for bit in bits)]
+    lines = [f"* line pair at {CLOCK_RATE / 1e3:g} kHz, {corner}",
+             f".lib {model_library()} {process}",
+             f".temp {temp}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += ["",
+              "* supplies, inputs and clock",
+              f"vsup vdd 0 {vdd}",
+              "vgnd vss 0 0",
+              f"vinp inp 0 {half + input / 2:.9g}",
+              f"vinn inn 0 {half - input / 2:.9g}",
+              f"vclk clk 0 pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} "
+              f"{period / 2 - CLOCK_RISE:.6g} {period:.6g})"]
+    lines += [f"v{bit} {bit} 0 {vdd}" for bit in bits]
+    lines += ["",
+              "* both lines, as drawn",
+              f"xpair vdd vss clk inp inn {' '.join(bits)} outp outn line_pair",
+              "",
+              ".control",
+              "save " + " ".join(f"{name}#branch" for name in supplies),
+              f"tran {step:.3g} {start + period + 10e-9:.6g} 0 {step:.3g}",
+              "let drawn = " + " + ".join(f"{vdd}*i({name})" for name in supplies),
+              f"meas tran energy integ drawn from={start:.6g} to={start + period:.6g}",
+              f"echo \"{TAG} energy $&energy\"",
+              f"echo \"{END_LINE}\"", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_power(text):
+    """Power (W) over the measured period; raises on anything unexpected."""
+    energy, ended = None, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith(TAG):
+            if FAILURE.search(line):
+                raise RunError(f"ngspice: {line}")
+            continue
+        if line == END_LINE:
+            ended = True
+        elif match := ENERGY_LINE.match(line):
+            if energy is not None:
+                raise RunError("energy reported twice")
+            # a source's current is counted into its positive node, so the
+            # energy that the supplies deliver has a negative sign here
+            energy = -float(match.group(1))
+        else:
+            raise RunError(f"unparsed line: {line}")
+    if energy is None:
+        raise RunError("no energy reported")
+    if not ended:
+        raise RunError("ngspice stopped before the end of the control block")
+    if not energy > 0:
+        raise RunError(f"energy over a period is {energy:.4g} J, not positive")
+    return energy * CLOCK_RATE
+
+
+def run_power(job, keep=None):
+    label = f"{job.corner}_power"
+    output = simulate(power_deck(job.netlists, job.corner, job.input, job.max_step), label, keep)
+    try:
+        return parse_power(output)
+    except RunError as error:
+        raise RunError(f"{label}: {error}") from error
 
 
 def run_all(jobs, workers=WORKERS, keep=None):

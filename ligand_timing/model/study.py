@@ -14,9 +14,11 @@ from pathlib import Path
 
 from ..build import build_all
 from ..checks import device_sizes
+from ..cells import build_set
+from ..floorplan import box_area
 from . import line_pair
 from .sets import SETS, sizes_of
-from .line_pair import GAIN_INPUT, Job, PairRun, Setting, pick_steps, sweep
+from .line_pair import GAIN_INPUT, Job, PairRun, PowerJob, Setting, pick_steps, staircase, sweep
 
 CORNERS       = ("tt", "ss", "ff")
 SAMPLES       = 40
@@ -36,7 +38,8 @@ STEP_FF_MAX = 1.8e-3
 RANGE_MIN   = 6.5e-3
 STEP_RATIO  = 1.35
 LINE_SS_MAX = 3e-6
-LEAKAGE_FF  = 100e-9
+POWER_MAX   = {"tt": 28e-9, "ff": 100e-9}
+AREA_MAX    = 3400
 
 
 # ---------------------------------------------------------------------------
@@ -172,6 +175,22 @@ def cached(jobs, folder):
     return {(job.corner, job.sample): load(path_of(job)) for job in jobs}
 
 
+def powered(jobs, folder):
+    """Power runs at the clock rate, cached like the delay runs."""
+    def path_of(job):
+        return Path(folder) / "runs" / f"{job.corner}_power.json"
+
+    todo = [job for job in jobs if not path_of(job).is_file()]
+    if todo:
+        with ThreadPoolExecutor(max_workers=line_pair.WORKERS) as pool:
+            futures = {pool.submit(line_pair.run_power, job, Path(folder) / "logs"): job for job in todo}
+            for future in as_completed(futures):
+                path = path_of(futures[future])
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps({"corner": futures[future].corner, "power": future.result()}))
+    return {job.corner: json.loads(path_of(job).read_text())["power"] for job in jobs}
+
+
 def window_of(extracted, folder):
     """Window from the ss line at all ones, with margin for a doubled varactor."""
     probe = Job((str(extracted),), "ss", PROBE_WINDOW, (Setting(),))
@@ -185,32 +204,27 @@ def study_set(name, root, samples=SAMPLES):
     window = window_of(extracted, folder)
     netlists = (str(extracted),)
 
-    # ff nominal first, because the ff samples add the step of its largest bit
-    ff = cached([Job(netlists, "ff", window, tuple(sweep()), None, True)], folder)[("ff", None)]
-    (x_ff, _), _ = pick_steps(ff.steps())
-    ff_settings = {Setting(), Setting(0, 0, GAIN_INPUT),
-                   Setting(x_ff), Setting(x_ff + 1), Setting(x_ff, 0, GAIN_INPUT)}
-
-    # slowest runs first
-    jobs = [Job(netlists, corner, window, tuple(sweep())) for corner in ("ss", "tt")]
+    # slowest runs first; ff samples run the staircase of both lines
+    jobs = [Job(netlists, corner, window, tuple(sweep()), None, corner != "ss") for corner in ("ss", "tt", "ff")]
     for corner in ("ss", "tt", "ff"):
-        settings = ff_settings if corner == "ff" else {Setting(), Setting(0, 0, GAIN_INPUT)}
-        settings = tuple(sorted(settings, key=lambda s: (s.plus, s.minus, s.input)))
-        jobs += [Job(netlists, corner, window, settings, k) for k in range(samples)]
+        settings = staircase() if corner == "ff" else (Setting(), Setting(0, 0, GAIN_INPUT))
+        jobs += [Job(netlists, corner, window, tuple(settings), k) for k in range(samples)]
     results = cached(jobs, folder)
-    results[("ff", None)] = ff
+    power = powered([PowerJob(netlists, corner) for corner in POWER_MAX], folder)
     nominal = {key: run for key, run in results.items() if key[1] is None}
     mismatch = {key: run for key, run in results.items() if key[1] is not None}
-    return summarise(name, window, nominal, mismatch, samples, x_ff)
+    area = box_area(build_set(sizes_of(name))["line_pair"])
+    return summarise(name, window, nominal, mismatch, samples, power, area)
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def summarise(name, window, nominal, mismatch, samples, x_ff):
+def summarise(name, window, nominal, mismatch, samples, power, area):
     sizes = sizes_of(name)
     rows = []
     all_steps = []
+    (x_ff, _), _ = pick_steps(nominal[("ff", None)].steps())
     for corner in CORNERS:
         run = nominal[(corner, None)]
         steps = run.steps()
@@ -235,14 +249,19 @@ def summarise(name, window, nominal, mismatch, samples, x_ff):
             "offset_sigma_mv": sigma * 1e3,
             "offset_worst_mv": max(abs(o) for o in offsets) * 1e3,
             "range_less_3sigma_mv": (sum(steps) - 3 * sigma) * 1e3,
-            "step_ff_worst_mv": "", "leakage_low_nw": "", "leakage_high_nw": "",
+            "step_ff_worst_mv": "", "step_ff_sigma_mv": "",
+            "leakage_nw": "", "power_nw": "", "switching_nw": "",
+            "pair_area_um2": area,
         }
         if corner == "ff":
-            sample_steps = [mismatch[("ff", k)].step(x_ff) for k in range(samples)]
-            row["step_ff_worst_mv"] = max(sample_steps) * 1e3
-            row["step_ff_sigma_mv"] = statistics.stdev(sample_steps) * 1e3
-            row["leakage_low_nw"] = run.power["low"] * 1e9
-            row["leakage_high_nw"] = run.power["high"] * 1e9
+            worst = [max(mismatch[("ff", k)].all_steps()) for k in range(samples)]
+            at_bit = [mismatch[("ff", k)].line_steps("plus")[x_ff] for k in range(samples)]
+            row["step_ff_worst_mv"] = max(worst) * 1e3
+            row["step_ff_sigma_mv"] = statistics.stdev(at_bit) * 1e3
+        if corner in power:
+            row["leakage_nw"] = run.leakage() * 1e9
+            row["power_nw"] = power[corner] * 1e9
+            row["switching_nw"] = (power[corner] - run.leakage()) * 1e9
         rows.append(row)
     ratio = max(all_steps) / min(all_steps)
     for row in rows:
@@ -284,9 +303,17 @@ def verdict(rows):
     if line is not None and line > LINE_SS_MAX * 1e9:
         misses.append(f"ss line {line / 1e3:.2f} us over {LINE_SS_MAX * 1e6:g} us")
 
-    low, high = figure(ff, "leakage_low_nw", misses), figure(ff, "leakage_high_nw", misses)
-    if low is not None and high is not None and (low + high) / 2 > LEAKAGE_FF * 1e9:
-        misses.append(f"ff leakage {(low + high) / 2:.1f} nW over {LEAKAGE_FF * 1e9:g} nW")
+    for corner, limit in POWER_MAX.items():
+        value = figure(by[corner], "power_nw", misses)
+        if value is not None and value > limit * 1e9:
+            misses.append(f"{corner} power {value:.1f} nW over {limit * 1e9:g} nW")
+        leakage = figure(by[corner], "leakage_nw", misses)
+        if value is not None and leakage is not None and leakage > value:
+            misses.append(f"{corner} leakage {leakage:.1f} nW exceeds the power {value:.1f} nW it is part of")
+
+    area = figure(ss, "pair_area_um2", misses)
+    if area is not None and area > AREA_MAX:
+        misses.append(f"line_pair {area:.0f} um2 over {AREA_MAX} um2")
     return misses
 
 
@@ -294,7 +321,7 @@ COLUMNS = ["set", "corner", "starve_n_um", "starve_p_um", "switch_n_um", "switch
            "line_delay_ns", "gain_ns_per_mv", "step_max_mv", "step_max_x", "step_min_mv", "step_min_x",
            "range_mv", "samples", "offset_mean_mv", "offset_sigma_mv", "offset_worst_mv",
            "range_less_3sigma_mv", "step_ratio", "step_ff_worst_mv", "step_ff_sigma_mv",
-           "leakage_low_nw", "leakage_high_nw", "window_us"]
+           "leakage_nw", "power_nw", "switching_nw", "pair_area_um2", "window_us"]
 
 
 def write_csv(rows, path, command):
