@@ -326,7 +326,80 @@ and ff. The lighter wiring raises the varactor's share of each node, so the
 tuned set's nominal ff step is already over the 1.8 mV budget that the worst
 ff sample must meet. The next sizing round starts from these figures.
 
-8. Reproduction
+8. Round on the abutted pair
+============================
+
+A third round ran on the extracted ``line_pair`` with power at 52 kHz (two
+clock periods, words all ones, 2 mV of input, energy of the second period)
+and the worst ff step taken over all 14 steps of every sample. Nine sets were
+run with 40 samples at each corner, and their figures are in
+``doc/sizing_pair_round.csv`` (``python3 -m ligand_timing.model.study tuned
+tuned38 starved switched lean lowleak frugal frugal2 frugal3 --csv
+doc/sizing_pair_round.csv``). One set took about 3.5 minutes on seven cores.
+No set meets every budget, and the drawn set is still tuned. The results are
+summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Switches n, p (um)
+     - Step ratio
+     - ff step, worst (mV)
+     - Range less 3 sigma, least (mV)
+     - Power tt, ff (nW)
+   * - tuned
+     - 2 x 1, 2 x 1
+     - 1.341
+     - 2.01
+     - 7.50
+     - 79.8, 133.3
+   * - tuned38
+     - 2 x 1, 2 x 1
+     - 1.350
+     - 1.82
+     - 6.63
+     - 78.3, 131.2
+   * - switched
+     - 3 x 1, 3 x 1
+     - 1.243
+     - 1.32
+     - 4.77
+     - 107.4, 173.1
+   * - lean
+     - 1 x 1, 1 x 1
+     - 2.116
+     - 4.10
+     - 9.51
+     - 48.8, 94.5
+   * - lowleak
+     - 2 x 1, 3 x 1.5
+     - 1.296
+     - 1.38
+     - 4.91
+     - 103.3, 139.5
+   * - frugal
+     - 1.2 x 0.6, 2 x 1.5
+     - 1.688
+     - 2.61
+     - 6.84
+     - 70.5, 97.3
+
+The ff leakage of the tuned pair (44 nW) is the off pfet switch M1p, 2.43 nA
+each at ff and 70 C (an operating point of the extracted pair). A W = 1 um
+pfet of L = 1 um leaks as much as a 2 um one, and L = 1.5 um halves the
+leakage, so the lean set kept 41 nW while the sets with L = 1.5 um pfet
+switches drew 19 to 21 nW. The step ratio follows the strength of the pfet
+switch against M0p: W/L of 3 gave 1.243, 2 gave 1.30 to 1.35, 1.33 gave 1.69
+and 1 gave 2.12. Stronger switches raise the gain, so the varactor must grow
+to hold the range, and their gates and the larger varactor raise the
+switching power. No set tried holds the ff power under 100 nW together with
+the step ratio, and the tt budget of 28 nW was not approached (48.8 nW at
+best). Enlarging only the starving devices by 1.67 (starved) cut the ss
+offset variance by 35 %, and enlarging only the switches by 1.5 (switched) cut
+it by 48 %, partly through the higher gain.
+
+9. Reproduction
 ===============
 
 ``doc/sizing_results.csv`` and ``doc/sizing_table.rst`` are written by the

@@ -90,13 +90,14 @@ class Floorplan:
     the bank from its own bottom edge."""
 
     def __init__(self, p):
-        if p["switch_nl"] != p["switch_pl"]:
-            raise ParameterError("the floorplan lines up the switches of both strips, so switch_nl "
-                                 "and switch_pl must be equal")
+        if p["switch_nl"] > p["switch_pl"]:
+            raise ParameterError("the floorplan reaches each nfet switch pad sideways from the pfet "
+                                 "switch above it, so switch_nl must not exceed switch_pl")
         self.sizes = dict(p)
         self.csin = csin_islands(p)
         self.csip = csip_islands(p)
-        switch_l = to_nm(p["switch_nl"], "L")
+        switch_l = to_nm(p["switch_pl"], "L")
+        reach = (switch_l - to_nm(p["switch_nl"], "L")) // 2
 
         # x: both CSIn strips start together, both CSIp strips end together
         self.start = TAP + MARGIN
@@ -111,10 +112,23 @@ class Floorplan:
         self.csip_n_start = self.pitch - MARGIN - strip_length(self.csip[0])
 
         # verticals shared by both strips
+        # the pfet switch gates carry the verticals
         self.x_mid_in = self.start + SD_LENGTH // 2
         self.x_in = self.start + SD_LENGTH + snap_down(switch_l // 2)
         self.x_mid_out = self.pitch - MARGIN - SD_LENGTH - switch_l + snap_down(switch_l // 2)
         self.x_st = self.pitch - MARGIN - SD_LENGTH // 2
+        first = self.csin[0][0]
+        if len(first.gates) > 1:
+            next_pad = self.start + 2 * SD_LENGTH + to_nm(first.gates[0].l, "L") + snap_down(to_nm(first.gates[1].l, "L") // 2)
+        else:
+            second = self.csin[0][1]
+            next_pad = self.start + first.length + R["diff.space"] + SD_LENGTH + snap_down(to_nm(second.gates[0].l, "L") // 2)
+        short = SD_LENGTH // 2 + snap_down(to_nm(p["switch_nl"], "L") // 2)
+        if short < 2 * STRAP_HALF + R["met1.space"]:
+            raise ParameterError(f"an nfet switch of L = {p['switch_nl']} um brings its pad within the met1 "
+                                 f"space of its drain strap")
+        if next_pad - self.x_in < 2 * STRAP_HALF + R["met1.space"]:
+            raise ParameterError(f"the M1n pad reaches {reach} nm sideways, too near the first M0n pad")
 
         # y of the inverters
         tallest_p = max(to_nm(island.w, "W") for island in self.csin[1] + self.csip[1])
@@ -284,3 +298,10 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+def reach_pad(cell, net, pad, x):
+    """met1 from a gate pad across to a vertical at x, where the two differ."""
+    if pad[0] != x:
+        low, high = sorted((pad[0], x))
+        cell.rect("met1", low - STRAP_HALF, pad[1] - STRAP_HALF, high + STRAP_HALF, pad[1] + STRAP_HALF, net)

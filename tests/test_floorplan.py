@@ -36,9 +36,23 @@ def test_shared_edges_put_their_cuts_in_one_place():
     assert plan.pitch % LATTICE == 0 and plan.split_p % LATTICE == 0
 
 
-def test_switch_lengths_must_match():
-    with pytest.raises(ParameterError, match="switch_nl and switch_pl"):
-        Floorplan(dict(sizing.load(), switch_pl=1.5))
+def test_nfet_switch_longer_than_the_pfet_refused():
+    with pytest.raises(ParameterError, match="switch_nl must not exceed switch_pl"):
+        Floorplan(dict(sizing.load(), switch_nl=1.5))
+
+
+def test_nfet_switch_too_short_for_its_pad_refused():
+    with pytest.raises(ParameterError, match="within the met1 space"):
+        Floorplan(dict(sizing.load(), switch_nl=0.5))
+
+
+def test_short_nfet_switch_reached_from_the_pfet_vertical():
+    cells = build_set(dict(sizing.load(), switch_nl=0.6, switch_nw=1.2, switch_pl=1.5, switch_pw=3.0))
+    plan = cells["delay_line"].params["plan"]
+    csin = cells["starved_inverter_n"]
+    assert csin.pins["in"].x0 + 145 == plan.x_in
+    m1n = next(d for d in csin.devices if d.name == "M1n")
+    assert (m1n.w, m1n.l) == (1200, 600)
 
 
 def test_varactor_wider_than_the_stage_refused():

@@ -48,3 +48,45 @@ def test_missing_file_refused(tmp_path):
 def test_unknown_set_refused():
     with pytest.raises(SystemExit):
         sets.main(["huge"])
+
+
+# ---------------------------------------------------------------------------
+# Drawn set against the budgets, from the committed study table
+# ---------------------------------------------------------------------------
+def drawn_rows():
+    import csv
+    import re
+    from pathlib import Path
+
+    origin = json.loads(sizing.SIZING.read_text())["origin"]
+    name = re.match(r"set (\S+) of the offset sizing study", origin).group(1)
+    table = Path(__file__).resolve().parent.parent / "doc" / "sizing_results.csv"
+    lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
+    rows = []
+    for row in csv.DictReader(lines):
+        if row["set"] != name:
+            continue
+        for key, value in row.items():
+            try:
+                row[key] = float(value)
+            except ValueError:
+                pass
+        rows.append(row)
+    return name, rows
+
+
+def test_drawn_set_is_in_the_table():
+    name, rows = drawn_rows()
+    assert [row["corner"] for row in rows] == ["tt", "ss", "ff"], f"set {name} is not in the table"
+
+
+# Only a missed budget may fail here; a table without the set raises
+# something else, which fails the test outright.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the drawn set misses budgets, listed as misses:sizing_range_budget_ss in signoff/pending")
+def test_drawn_set_meets_every_budget():
+    from ligand_timing.model import study
+    name, rows = drawn_rows()
+    if [row["corner"] for row in rows] != ["tt", "ss", "ff"]:
+        raise LookupError(f"set {name} is not in the table")
+    assert study.verdict(rows) == []

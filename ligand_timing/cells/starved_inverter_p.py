@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # starved_inverter_p.py   Inverter starved from above by a pfet
 # ---------------------------------------------------------------------------
-from ..floorplan import (TAP, Floorplan, draw_strip, gate_track, inner, jumper, pads_of, strap, tie_up)
+from ..devices import STRAP_HALF
+from ..floorplan import (TAP, Floorplan, draw_strip, gate_track, inner, jumper, pads_of, reach_pad, strap, tie_up)
 from ..layout import Cell
 from ..rings import nwell_ring, ptap_ring
 from .. import sizing
@@ -28,7 +29,8 @@ def build(sizes=None, plan=None):
 
     # input to both switch gates, output from both drains
     (n_in,), (p_in,) = pads_of(nmos, ndrawn, "in"), pads_of(pmos, pdrawn, "in")
-    in_strap = strap(cell, "in", plan.x_mid_out, p_in[1] - 145, n_in[1] + 145)
+    in_strap = strap(cell, "in", plan.x_mid_out, p_in[1] - STRAP_HALF, n_in[1] + STRAP_HALF)
+    reach_pad(cell, "in", n_in, plan.x_mid_out)
     n_out = ndrawn[-1].straps[len(nmos[-1].columns) - 1]
     p_out = pdrawn[-1].straps[len(pmos[-1].columns) - 1]
     out_strap = strap(cell, "out", plan.x_st, p_out.y0, n_out.y1)
