@@ -38,7 +38,7 @@ generator change whose views were not committed.
 The delay model of the reference paper (eqs. 1 to 8) is in
 `ligand_timing/model/delay.py`. Its parameters come from a characterisation
 of one stage at tt, ss and ff with the extracted wiring of `delay_line`, and
-its figures are held to the extracted `line_pair` within 25 %:
+its figures are held to the extracted `line_pair` within 10 %:
 
     make characterise   # rewrites ligand_timing/model/characterisation.json
     make compare        # rewrites doc/model_vs_ngspice.csv
