@@ -39,6 +39,19 @@ def strip_length(islands):
     return sum(island.length for island in islands) + R["diff.space"] * (len(islands) - 1)
 
 
+def gate_centres(islands, x):
+    """Centre x of every gate of a strip whose first diffusion starts at x."""
+    centres = []
+    for island in islands:
+        u = x
+        for gate in island.gates:
+            length = to_nm(gate.l, "L")
+            centres.append(u + SD_LENGTH + snap_down(length // 2))
+            u += SD_LENGTH + length
+        x += island.length + R["diff.space"]
+    return centres
+
+
 def alternate(first, second, count):
     return [first if index % 2 == 0 else second for index in range(count)]
 
@@ -111,23 +124,17 @@ class Floorplan:
         self.csip_p_start = self.pitch - MARGIN - strip_length(self.csip[1])
         self.csip_n_start = self.pitch - MARGIN - strip_length(self.csip[0])
 
-        # verticals shared by both strips
-        # the pfet switch gates carry the verticals
+        # verticals shared by both strips, on the pfet switch gates
         self.x_mid_in = self.start + SD_LENGTH // 2
         self.x_in = self.start + SD_LENGTH + snap_down(switch_l // 2)
         self.x_mid_out = self.pitch - MARGIN - SD_LENGTH - switch_l + snap_down(switch_l // 2)
         self.x_st = self.pitch - MARGIN - SD_LENGTH // 2
-        first = self.csin[0][0]
-        if len(first.gates) > 1:
-            next_pad = self.start + 2 * SD_LENGTH + to_nm(first.gates[0].l, "L") + snap_down(to_nm(first.gates[1].l, "L") // 2)
-        else:
-            second = self.csin[0][1]
-            next_pad = self.start + first.length + R["diff.space"] + SD_LENGTH + snap_down(to_nm(second.gates[0].l, "L") // 2)
-        short = SD_LENGTH // 2 + snap_down(to_nm(p["switch_nl"], "L") // 2)
-        if short < 2 * STRAP_HALF + R["met1.space"]:
+        pads = gate_centres(self.csin[0], self.start)
+        room = 2 * STRAP_HALF + R["met1.space"]
+        if pads[0] - self.x_mid_in < room:
             raise ParameterError(f"an nfet switch of L = {p['switch_nl']} um brings its pad within the met1 "
                                  f"space of its drain strap")
-        if next_pad - self.x_in < 2 * STRAP_HALF + R["met1.space"]:
+        if pads[1] - self.x_in < room:
             raise ParameterError(f"the M1n pad reaches {reach} nm sideways, too near the first M0n pad")
 
         # y of the inverters

@@ -67,7 +67,7 @@ def test_every_study_set_draws(name):
 
 
 # ---------------------------------------------------------------------------
-# Density, held against a hand count
+# Density, held against a worked count
 # ---------------------------------------------------------------------------
 def test_stage_gate_area_by_hand():
     # 3 x 2 x 1 + 2 x 1 + 2 x 1 (CSIn), 6 x 2 x 1 + 2 x 1 + 2 x 1 (CSIp), 4.2 x 1

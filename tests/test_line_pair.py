@@ -118,7 +118,7 @@ def test_power_deck_clocks_two_periods():
 
 
 # ---------------------------------------------------------------------------
-# Staircase of both lines, by hand
+# Staircase of both lines, on made-up delays
 # ---------------------------------------------------------------------------
 def staircase_run(plus_steps, minus_steps, plus_gain=(1e-6, 1.4e-6), minus_gain=(2e-6, 2e-6)):
     """Delays of a made-up pair: each line's gain runs from x = 0 to x = 7."""

@@ -69,7 +69,7 @@ def test_missing_corner_raises():
 
 
 # ---------------------------------------------------------------------------
-# DRC and LVS gate, on hand-made report.json files
+# DRC and LVS gate, on made-up report.json files
 # ---------------------------------------------------------------------------
 def test_clean_report_opens_the_gate():
     assert study.gate(CASES / "signoff_report_pass.json", 0, "study-tuned") == []
@@ -98,7 +98,7 @@ def test_table_names_its_generator(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Figures of one set, from hand-made runs
+# Figures of one set, from made-up runs
 # ---------------------------------------------------------------------------
 def nominal_run(corner, steps_ns, gain=1e-6):
     """Settings of the nominal sweep; each cleared bit speeds VCDL+ by its step."""

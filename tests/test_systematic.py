@@ -24,7 +24,7 @@ def made_run(plus, minus, gain_s_per_v=2e-6):
 
 
 # ---------------------------------------------------------------------------
-# Arithmetic by hand
+# Arithmetic against worked figures
 # ---------------------------------------------------------------------------
 def test_slow_plus_is_nulled_by_a_negative_input():
     # 0.2 ns slower at 2 ns/mV: -0.1 mV brings both edges together

@@ -194,15 +194,23 @@ def run_deck(deck, head, views, varactor):
     return values
 
 
-def mismatch_samples(values):
-    currents = {"n": {}, "p": {}}
+def numbered(values, pattern, kinds, what):
+    """Samples 1 to SAMPLES of each kind, by number; raises where one is missing."""
+    found = {kind: {} for kind in kinds}
     for name, value in values.items():
-        match = SAMPLE.match(name)
+        match = pattern.match(name)
         if match:
-            currents[match.group(1)][int(match.group(2))] = value
+            found[match.group(1)][int(match.group(2))] = value
+    for kind, samples in found.items():
+        if sorted(samples) != list(range(1, SAMPLES + 1)):
+            raise CharacterisationError(what(kind, len(samples)))
+    return found
+
+
+def mismatch_samples(values):
+    currents = numbered(values, SAMPLE, ("n", "p"),
+                        lambda kind, count: f"mismatch: {count} of {SAMPLES} M0{kind} currents were printed")
     for kind, found in currents.items():
-        if sorted(found) != list(range(1, SAMPLES + 1)):
-            raise CharacterisationError(f"mismatch: {len(found)} of {SAMPLES} M0{kind} currents were printed")
         if min(found.values()) <= 0:
             raise CharacterisationError(f"mismatch: a M0{kind} current is not positive")
     return [currents["n"][k] for k in sorted(currents["n"])], [currents["p"][k] for k in sorted(currents["p"])]
@@ -210,14 +218,8 @@ def mismatch_samples(values):
 
 def varactor_samples(values):
     """Relative spread of the varactor's switched capacitance, Cvar(1) - Cvar(0)."""
-    charges = {"on": {}, "off": {}}
-    for name, value in values.items():
-        match = VARACTOR_SAMPLE.match(name)
-        if match:
-            charges[match.group(1)][int(match.group(2))] = value
-    for kind, found in charges.items():
-        if sorted(found) != list(range(1, SAMPLES + 1)):
-            raise CharacterisationError(f"varactor_mismatch: {len(found)} of {SAMPLES} {kind} charges were printed")
+    charges = numbered(values, VARACTOR_SAMPLE, ("on", "off"),
+                       lambda kind, count: f"varactor_mismatch: {count} of {SAMPLES} {kind} charges were printed")
     switched = [charges["on"][k] - charges["off"][k] for k in range(1, SAMPLES + 1)]
     if min(switched) <= 0:
         raise CharacterisationError("varactor_mismatch: a varactor holds no more charge at bit 1 than at bit 0")

@@ -159,6 +159,34 @@ def pick_steps(steps):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+WORD_BITS = [f"ap{i}" for i in range(TRIMMED)] + [f"an{i}" for i in range(TRIMMED)]
+
+
+def circuit(netlists, section, temp, vdd, inputs, clock, base=False):
+    """Models, supplies, inputs, clock and the pair, words all ones.
+
+    With base the clock rides on a source vbase, which the leakage runs
+    step to hold the clock high.
+    """
+    lines = [f".lib {model_library()} {section}", f".temp {temp}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += ["",
+              "* supplies, inputs and clock",
+              f"vsup vdd 0 {vdd}",
+              "vgnd vss 0 0",
+              f"vinp inp 0 {inputs[0]:.9g}",
+              f"vinn inn 0 {inputs[1]:.9g}",
+              f"vclk clk {'base' if base else '0'} {clock}"]
+    if base:
+        lines.append("vbase base 0 0")
+    lines += [f"v{bit} {bit} 0 {vdd}" for bit in WORD_BITS]
+    lines += ["",
+              "* both lines, as drawn",
+              f"xpair vdd vss clk inp inn {' '.join(WORD_BITS)} outp outn line_pair",
+              ""]
+    return lines
+
+
 def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None, temp=None, max_step=None):
     process, corner_vdd, corner_temp = corners()[corner]
     step = MAX_STEP[corner] if max_step is None else max_step
@@ -166,7 +194,7 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
     temp = corner_temp if temp is None else temp
     half = vdd / 2
     section = process if seed is None else f"{process}_mm"
-    bits = [f"ap{i}" for i in range(TRIMMED)] + [f"an{i}" for i in range(TRIMMED)]
+    bits = WORD_BITS
 
     lines = [f"* line pair at {corner}{'' if seed is None else f' with mismatch seed {seed}'}"]
 
@@ -174,23 +202,9 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
     # in .spiceinit leaves the draws to the process id
     if seed is not None:
         lines.append(f".options seed={seed}")
-    lines += [f".lib {model_library()} {section}",
-              f".temp {temp}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += ["",
-              "* supplies, inputs and clock",
-              f"vsup vdd 0 {vdd}",
-              "vgnd vss 0 0",
-              f"vinp inp 0 {half}",
-              f"vinn inn 0 {half}",
-              f"vclk clk base pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} 1 2)",
-              "vbase base 0 0"]
-    lines += [f"v{bit} {bit} 0 {vdd}" for bit in bits]
-    lines += ["",
-              "* both lines, as drawn",
-              f"xpair vdd vss clk inp inn {' '.join(bits)} outp outn line_pair",
-              "",
-              ".control"]
+    lines += circuit(netlists, section, temp, vdd, (half, half),
+                     f"pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} 1 2)", base=True)
+    lines.append(".control")
 
     # static supply draw, words all ones
     # The sum is echoed with ngspice's sign and turned in parse(), where a
@@ -232,19 +246,30 @@ def deck(netlists, corner, window, settings, seed=None, leakage=False, vdd=None,
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-def parse(text, settings, leakage=False):
-    """Delays by setting name and static power by clock state; raises on anything unexpected."""
-    delays, power = {}, {}
-    ended = False
+def tagged(text):
+    """The runner's own lines of ngspice output, the end line left out.
+
+    Raises on an error that ngspice printed and on output without the end line.
+    """
+    found, ended = [], False
     for raw in text.splitlines():
         line = raw.strip()
         if not line.startswith(TAG):
             if FAILURE.search(line):
                 raise RunError(f"ngspice: {line}")
-            continue
-        if line == END_LINE:
+        elif line == END_LINE:
             ended = True
-            continue
+        else:
+            found.append(line)
+    if not ended:
+        raise RunError("ngspice stopped before the end of the control block")
+    return found
+
+
+def parse(text, settings, leakage=False):
+    """Delays by setting name and static power by clock state; raises on anything unexpected."""
+    delays, power = {}, {}
+    for line in tagged(text):
         if match := DELAY_LINE.match(line):
             name, tdp, tdn = match.group(1), float(match.group(2)), float(match.group(3))
             if name in delays:
@@ -272,8 +297,6 @@ def parse(text, settings, leakage=False):
         raise RunError(f"unexpected settings {', '.join(sorted(extra))}")
     if leakage and set(power) != {"low", "high"}:
         raise RunError("static power was not reported for both clock states")
-    if not ended:
-        raise RunError("ngspice stopped before the end of the control block")
     return delays, power
 
 
@@ -355,26 +378,12 @@ def power_deck(netlists, corner, input=GAIN_INPUT, max_step=None):
     half = vdd / 2
     period = 1 / CLOCK_RATE
     start = CLOCK_DELAY + period
-    bits = [f"ap{i}" for i in range(TRIMMED)] + [f"an{i}" for i in range(TRIMMED)]
-    supplies = ["vsup", *(f"v{bit}" for bit in bits)]
-    lines = [f"* line pair at {CLOCK_RATE / 1e3:g} kHz, {corner}",
-             f".lib {model_library()} {process}",
-             f".temp {temp}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += ["",
-              "* supplies, inputs and clock",
-              f"vsup vdd 0 {vdd}",
-              "vgnd vss 0 0",
-              f"vinp inp 0 {half + input / 2:.9g}",
-              f"vinn inn 0 {half - input / 2:.9g}",
-              f"vclk clk 0 pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} "
-              f"{period / 2 - CLOCK_RISE:.6g} {period:.6g})"]
-    lines += [f"v{bit} {bit} 0 {vdd}" for bit in bits]
-    lines += ["",
-              "* both lines, as drawn",
-              f"xpair vdd vss clk inp inn {' '.join(bits)} outp outn line_pair",
-              "",
-              ".control",
+    supplies = ["vsup", *(f"v{bit}" for bit in WORD_BITS)]
+    lines = [f"* line pair at {CLOCK_RATE / 1e3:g} kHz, {corner}"]
+    lines += circuit(netlists, process, temp, vdd, (half + input / 2, half - input / 2),
+                     f"pulse(0 {vdd} {CLOCK_DELAY:.4g} {CLOCK_RISE:.4g} {CLOCK_RISE:.4g} "
+                     f"{period / 2 - CLOCK_RISE:.6g} {period:.6g})")
+    lines += [".control",
               "save " + " ".join(f"{name}#branch" for name in supplies),
               f"tran {step:.3g} {start + period + 10e-9:.6g} 0 {step:.3g}",
               "let drawn = " + " + ".join(f"{vdd}*i({name})" for name in supplies),
@@ -386,16 +395,9 @@ def power_deck(netlists, corner, input=GAIN_INPUT, max_step=None):
 
 def parse_power(text):
     """Power (W) over the measured period; raises on anything unexpected."""
-    energy, ended = None, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line.startswith(TAG):
-            if FAILURE.search(line):
-                raise RunError(f"ngspice: {line}")
-            continue
-        if line == END_LINE:
-            ended = True
-        elif match := ENERGY_LINE.match(line):
+    energy = None
+    for line in tagged(text):
+        if match := ENERGY_LINE.match(line):
             if energy is not None:
                 raise RunError("energy reported twice")
             # a source's current is counted into its positive node, so the
@@ -405,8 +407,6 @@ def parse_power(text):
             raise RunError(f"unparsed line: {line}")
     if energy is None:
         raise RunError("no energy reported")
-    if not ended:
-        raise RunError("ngspice stopped before the end of the control block")
     if not energy > 0:
         raise RunError(f"energy over a period is {energy:.4g} J, not positive")
     return energy * CLOCK_RATE

@@ -159,19 +159,25 @@ def load(path):
     return PairRun(data["corner"], data["sample"], delays, data["power"], data["gain_input"])
 
 
+def missing_runs(jobs, paths, runner, keep, store):
+    """Runs the jobs whose result file is absent, a pool at a time, storing each as it lands."""
+    todo = [job for job in jobs if not paths(job).is_file()]
+    if todo:
+        with ThreadPoolExecutor(max_workers=line_pair.WORKERS) as pool:
+            futures = {pool.submit(runner, job, keep): job for job in todo}
+            for future in as_completed(futures):
+                path = paths(futures[future])
+                path.parent.mkdir(parents=True, exist_ok=True)
+                store(futures[future], future.result(), path)
+
+
 def cached(jobs, folder):
-    """Runs only the jobs without a cached result, four at a time, and returns all results."""
+    """Delay runs, cached one file each, so an interrupted set resumes."""
     def path_of(job):
         label = "nominal" if job.sample is None else f"s{job.sample:03d}"
         return Path(folder) / "runs" / f"{job.corner}_{label}.json"
 
-    # each result is cached as it lands, so an interrupted set resumes
-    todo = [job for job in jobs if not path_of(job).is_file()]
-    if todo:
-        with ThreadPoolExecutor(max_workers=line_pair.WORKERS) as pool:
-            futures = {pool.submit(line_pair.run, job, Path(folder) / "logs"): job for job in todo}
-            for future in as_completed(futures):
-                save(future.result(), path_of(futures[future]))
+    missing_runs(jobs, path_of, line_pair.run, Path(folder) / "logs", lambda job, run, path: save(run, path))
     return {(job.corner, job.sample): load(path_of(job)) for job in jobs}
 
 
@@ -180,14 +186,10 @@ def powered(jobs, folder):
     def path_of(job):
         return Path(folder) / "runs" / f"{job.corner}_power.json"
 
-    todo = [job for job in jobs if not path_of(job).is_file()]
-    if todo:
-        with ThreadPoolExecutor(max_workers=line_pair.WORKERS) as pool:
-            futures = {pool.submit(line_pair.run_power, job, Path(folder) / "logs"): job for job in todo}
-            for future in as_completed(futures):
-                path = path_of(futures[future])
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(json.dumps({"corner": futures[future].corner, "power": future.result()}))
+    def store(job, power, path):
+        path.write_text(json.dumps({"corner": job.corner, "power": power}))
+
+    missing_runs(jobs, path_of, line_pair.run_power, Path(folder) / "logs", store)
     return {job.corner: json.loads(path_of(job).read_text())["power"] for job in jobs}
 
 
