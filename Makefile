@@ -27,7 +27,7 @@ views: build
 	mkdir -p netlist
 	cp build/netlist/*.spice netlist/
 
-extract: build/extracted/delay_line.spice build/extracted/line_pair.spice
+extract: build/extracted/delay_line.spice build/extracted/line_pair.spice build/extracted/octd_comparator.spice
 
 build/extracted/%.spice: build/.stamp
 	signoff extract $(CONFIG) $*

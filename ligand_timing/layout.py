@@ -60,6 +60,7 @@ class Cell:
     refs: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
     params: dict = field(default_factory=dict)
 
     # -----------------------------------------------------------------------
@@ -91,6 +92,12 @@ class Cell:
         if not shape.layer.startswith("met"):
             raise ParameterError(f"{self.name}: port {port} must be labelled on metal")
         self.pins[port] = shape
+
+    def label(self, net, shape):
+        """A name on an inner net, for probes; it makes no port."""
+        if not shape.layer.startswith("met"):
+            raise ParameterError(f"{self.name}: net {net} must be labelled on metal")
+        self.labels[net] = shape
 
     # -----------------------------------------------------------------------
     # Geometry queries
@@ -141,6 +148,10 @@ class Cell:
                 layer, texttype = LAYERS[f"{metal}.label"]
                 centre = ((shape.x0 + shape.x1) / 2000, (shape.y0 + shape.y1) / 2000)
                 cell.add(gdstk.Label(port, centre, layer=layer, texttype=texttype))
+            for net, shape in self.labels.items():
+                layer, texttype = LAYERS[f"{shape.layer}.label"]
+                centre = ((shape.x0 + shape.x1) / 2000, (shape.y0 + shape.y1) / 2000)
+                cell.add(gdstk.Label(net, centre, layer=layer, texttype=texttype))
         library.add(cell)
         made[key] = cell
         return cell

@@ -27,7 +27,9 @@ def subckt(cell):
 
 
 def write(cell, path):
-    text = f"* {cell.name}\n{GENERATED}\n\n{subckt(cell)}"
+    # children drawn only for this cell carry their own subcircuit in its file
+    inline = "".join(subckt(child) + "\n" for child in cell.params.get("inline", ()))
+    text = f"* {cell.name}\n{GENERATED}\n\n{inline}{subckt(cell)}"
     with open(path, "w") as handle:
         handle.write(text)
     return path

@@ -15,7 +15,8 @@ from ligand_timing.layout import Cell, Rect
 from ligand_timing.rings import ptap_ring
 from ligand_timing.tech import GRID
 
-CELLS = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair")
+CELLS = ("starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair", "phase_detector",
+         "octd_comparator")
 
 
 def run(*files):
