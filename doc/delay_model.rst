@@ -205,7 +205,7 @@ form agreed with the formula as it stood, so no term was changed apart from
 the kappa factors.
 
 The following table compares the spread of the largest ff step (x = 6,
-1.834 mV in the model) with the sizing study's figure.
+1.834 mV in the model) with the sizing study's figures.
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +219,24 @@ The following table compares the spread of the largest ff step (x = 6,
    * - Model, ``python3 -m ligand_timing.model.delay --varactor-sigma 0.004``
      - 0.4 %
      - 0.020
+   * - Sizing study on the abutted pair, set tuned (``doc/sizing_pair_round.csv``, ``step_ff_sigma_mv``)
+     - kit
+     - 0.034
    * - Sizing study on the earlier layout, set tuned (``doc/sizing_results.csv``, ``step_ff_sigma_mv``)
      - kit
      - 0.028
 
-The model's figure is 3.4 times the study's, and most of it is the
-paper's 5 % on the varactor, which the kit's mismatch models do not show
-(0.40 % at ff, section 3). With the kit's spread the model is 0.008 mV under
-the study. The switches' own mismatch is not in the model, and at ff the
-switches set most of tdp. The study's figure is from the earlier layout and
-is to be measured again on the abutted pair.
+Both study figures are taken at x = 6, the bit with the largest nominal ff
+step, over 40 samples. The abutted pair spreads its step 22 % more than the
+earlier layout (0.0339 against 0.0277 mV). The model's figure is 2.8 times
+the pair's (3.4 times the earlier layout's), and most of it is the paper's
+5 % on the varactor, which the kit's mismatch models do not show (0.40 % at
+ff, section 3). With the kit's spread the model is 0.014 mV, or 41 %, under
+the pair, where it was 0.008 mV (28 %) under the earlier layout. The pair's
+figure does not change the conclusion that the 5 % term sets the model's
+figure, but the model with the kit's spread now misses a larger part of the
+measured spread. The switches' own mismatch is not in the model, and at ff
+the switches set most of tdp, so they may account for the rest.
 
 6. Varactor sizing
 ==================

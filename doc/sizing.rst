@@ -399,6 +399,121 @@ best). Enlarging only the starving devices by 1.67 (starved) cut the ss
 offset variance by 35 %, and enlarging only the switches by 1.5 (switched) cut
 it by 48 %, partly through the higher gain.
 
+8.1 Offset split
+----------------
+
+The ss offset variance of the pair is split between the starving devices and
+the inverter switches in the Pelgrom form sigma^2 = As / starving area + Aw /
+switch area, where both areas are the gate area of one stage. The tuned stage
+draws 18 um2 of starving gate (M0n 6 x 1 um, M0p 12 x 1 um) and 8 um2 of
+switch gate (M1n, M2p, M1p and M2n at 2 x 1 um). The coefficients are fitted
+to the sets of this round that enlarge only one group, with the results given
+in the following table (``split_report()`` in
+``ligand_timing/model/study.py`` on ``doc/sizing_pair_round.csv``, ss, 40
+samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sets fitted
+     - As (mV2 um2)
+     - Aw (mV2 um2)
+     - Switch share of the tuned variance
+     - Fitted sigma of tuned (mV)
+   * - tuned, starved
+     - 19.28
+     - 1.148
+     - 11.8 %
+     - 1.102
+   * - tuned, switched
+     - -9.855
+     - 14.10
+     - 145 %
+     - 1.102
+   * - tuned, starved, switched (least squares)
+     - 4.915
+     - 5.889
+     - 72.9 %
+     - 1.005
+
+The switched set also raised the ss gain from 15.28 to 19.21 ns/mV, which
+lowers the input-referred offset on top of what the larger switch area does.
+Fitted with tuned alone, it gives the switches more than the whole variance
+and a negative As, and it biases the switch share of every fit that includes
+it. The three-set fit misses the measured sigma of tuned by 9 %. The areas
+below therefore come from tuned and starved only. Note that the starved set
+lowered the ss gain to 8.97 ns/mV, so this split is not free of the gain
+either. The earlier layout also gave the switches a small share, because
+1.5 times the switch area lowered its ss sigma only from 1.10 to 1.05 mV
+(section 6, finding 2). At tt the same two sets give the switches 24.5 %.
+
+The window sigma is the largest sigma that keeps 7 x step - 3 x sigma at 6.5
+mV. The step is taken as range_mv / 7 of the tuned set at ss, so 7 x step is
+the sum of its seven nominal steps, as in the study's range figure. At the
+drawn varactor that sum is 10.86 mV, which allows 1.45 mV. The measured 1.10
+mV already meets it, so the range needs no added area on the pair. The tuned
+set fails on the ff step instead, 2.01 mV worst of the samples. Holding that
+step at 1.8 mV takes every step down by 1.8 / 2.014 = 0.894, through a smaller
+varactor, if all steps scale together. The ss range is then 9.71 mV and the
+window sigma 1.07 mV, against the 0.99 mV that the earlier layout needed
+(ligand-timing architecture, section 5.1). The scaling is conservative,
+because the tuned38 set (varactor 3.8 um) lowered the worst ff step by 9.6 %
+and the ss range by only 6.2 %. The same scaling puts the tt window at 0.854
+mV against a measured 0.8805 mV, so tt needs about the same 6 % cut of its
+variance and is computed with its own split.
+
+Both cases of the design review's finding N4 are given in the following table
+(same function, split of tuned and starved). The added gate area goes either
+to the starving devices alone or in equal parts to the starving devices and
+the switches. The pair area is the 2943 um2 of tuned plus the added gate of
+18 stages at the measured stage density of 20.5 % (``doc/floorplan.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window sigma (mV)
+     - Added area on
+     - Starving gate (um2 a stage)
+     - Switch gate (um2 a stage)
+     - Pair (um2)
+   * - ss
+     - 1.069
+     - Starving devices
+     - 19.30
+     - 8.00
+     - 3057
+   * - ss
+     - 1.069
+     - Half each
+     - 19.00
+     - 9.00
+     - 3119
+   * - tt
+     - 0.854
+     - Starving devices
+     - 19.52
+     - 8.00
+     - 3077
+   * - tt
+     - 0.854
+     - Half each
+     - 18.87
+     - 8.87
+     - 3096
+
+The needed area fits the pair's 3400 um2 budget in every case, and the 4400
+um2 allowance is not needed. The largest case is 3119 um2. With the starving
+devices alone their gate grows by 1.07 times at ss and 1.08 at tt, where N4
+estimated 1.3 to 1.9 times and a pair of 4300 to 5600 um2. The drawn starved
+and switched sets grew the pair at a lower marginal density, 216 um2 of gate
+for 1176 um2 (18 %) and 72 um2 for 662 um2 (11 %). At 11 % the largest case is
+about 3270 um2, still inside the budget. A 6 % cut of the variance is 3 % of
+sigma, which is well inside the spread of a sigma estimated from 40 samples,
+so the new sizes must be confirmed by their own run. Switch area is charged
+every cycle and raises the gain, so the starving devices are the cheaper place
+for the added area. No set was drawn or run for this split.
+
 9. Reproduction
 ===============
 

@@ -154,3 +154,88 @@ def test_ff_worst_step_over_both_lines():
     # VCDL+ steps 1.0 ns but 1.2 ns at bit 5, VCDL- 1.1 ns, gain 1 ns/mV
     ff = summary([1.0] * 7, [1.0] * 7)["ff"]
     assert ff["step_ff_worst_mv"] == pytest.approx(1.2)
+
+
+# ---------------------------------------------------------------------------
+# Offset split
+# ---------------------------------------------------------------------------
+PAIR_ROUND = Path(__file__).parent.parent / "doc" / "sizing_pair_round.csv"
+
+
+def split_row(name, starving, switch, sigma, corner="ss"):
+    """A row whose stage draws starving and switch gate area (um2), as the study writes it."""
+    return {"set": name, "corner": corner,
+            "starve_n_um": f"{starving / 2}x1", "starve_p_um": f"{starving / 2}x1",
+            "switch_n_um": f"{switch / 4}x1", "switch_p_um": f"{switch / 4}x1",
+            "offset_sigma_mv": repr(sigma)}
+
+
+# coefficients 2 and 1 mV2 um2: sigma^2 is 3 at 1 and 1 um2, 2 with twice the
+# starving area and 2.5 with twice the switch area
+SPLIT_ROWS = [split_row("base", 1, 1, 3 ** 0.5), split_row("starved", 2, 1, 2 ** 0.5),
+              split_row("switched", 1, 2, 2.5 ** 0.5), split_row("base", 1, 1, 9.0, "tt")]
+
+
+def test_sigma_by_hand():
+    assert study.offset_sigma(study.Split(1, 1), 1, 1) ** 2 == pytest.approx(2)
+    assert study.window_sigma(9.5) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("sets", [("base", "starved"), ("base", "switched"), ("base", "starved", "switched")])
+def test_split_by_hand(sets):
+    assert study.offset_split(SPLIT_ROWS, sets) == pytest.approx((2, 1))
+
+
+def test_split_ignores_the_order():
+    forward = study.offset_split(SPLIT_ROWS, ("base", "starved", "switched"))
+    assert study.offset_split(SPLIT_ROWS[::-1], ("switched", "starved", "base")) == forward
+    assert study.offset_split(SPLIT_ROWS, ("starved", "base")) == study.offset_split(SPLIT_ROWS, ("base", "starved"))
+
+
+@pytest.mark.parametrize("sets, corner", [(("base", "absent"), "ss"), (("base", "starved"), "ff")])
+def test_missing_set_raises(sets, corner):
+    with pytest.raises(KeyError):
+        study.offset_split(SPLIT_ROWS, sets, corner)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("offset_sigma_mv", "abc"), ("offset_sigma_mv", "0"), ("offset_sigma_mv", "-1.1"),
+    ("offset_sigma_mv", ""), ("offset_sigma_mv", "nan"),
+    ("starve_n_um", "6"), ("starve_n_um", "0x1"), ("starve_p_um", "-12x1"), ("switch_p_um", "2xL"),
+])
+def test_garbled_figure_raises(key, value):
+    rows = [dict(row) for row in SPLIT_ROWS]
+    rows[1][key] = value
+    with pytest.raises(ValueError):
+        study.offset_split(rows, ("base", "starved"))
+
+
+@pytest.mark.parametrize("sets", [("base",), ("base", "base")])
+def test_split_needs_two_sets(sets):
+    with pytest.raises(ValueError):
+        study.offset_split(SPLIT_ROWS, sets)
+
+
+def test_area_for_sigma_by_hand():
+    split = study.Split(1, 1)
+    assert study.area_for_sigma(split, 1.0, 1, 1, 0.5) == pytest.approx((2, 2))
+    assert study.area_for_sigma(split, 1.5 ** 0.5, 1, 1) == pytest.approx((2, 1))
+    starving, switch = study.area_for_sigma(study.Split(2, 1), 1.2, 1, 1, 0.3)
+    assert study.offset_sigma(study.Split(2, 1), starving, switch) == pytest.approx(1.2)
+    assert switch - 1 == pytest.approx(0.3 / 0.7 * (starving - 1))
+
+
+@pytest.mark.parametrize("split, sigma, share", [
+    (study.Split(1, 1), 1.0, 0.0), (study.Split(-1, 2), 1.0, 0.5), (study.Split(1, 1), 0.0, 0.5),
+    (study.Split(1, 1), 1.0, 1.5),
+])
+def test_area_out_of_reach_raises(split, sigma, share):
+    with pytest.raises(ValueError):
+        study.area_for_sigma(split, sigma, 1, 1, share)
+
+
+def test_pair_round_split():
+    # the figures quoted in the sizing document
+    split = study.offset_split(study.read_rows(PAIR_ROUND))
+    assert split == pytest.approx((19.28, 1.148), rel=1e-3)
+    assert study.pair_area(2943, 2.0) == pytest.approx(2943 + 18 * 2.0 / 0.205)

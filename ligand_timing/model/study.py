@@ -9,6 +9,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -355,6 +356,157 @@ def write_rst(rows, path, command):
         for index, (key, _, form) in enumerate(TABLE):
             lines.append(f"   {'*' if index == 0 else ' '} - {form.format(row[key])}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Offset split
+# ---------------------------------------------------------------------------
+PAIR_CSV      = Path("doc/sizing_pair_round.csv")
+SPLIT_SETS    = ("tuned", "starved")
+PAIR_STAGES   = 18
+STAGE_DENSITY = 0.205
+
+Split = namedtuple("Split", "starving switch")
+
+
+def read_rows(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def positive(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is {value!r}, not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{what} is {value!r}, not a positive number")
+    return number
+
+
+def drawn_area(row, key):
+    width, _, length = str(row.get(key)).partition("x")
+    what = f"{row.get('set')} {key}"
+    return positive(width, what) * positive(length, what)
+
+
+def stage_areas(row):
+    """Starving and switch gate area of one stage (um2)."""
+    starving = drawn_area(row, "starve_n_um") + drawn_area(row, "starve_p_um")
+    # every inverter carries one switch of each type
+    switch = 2 * (drawn_area(row, "switch_n_um") + drawn_area(row, "switch_p_um"))
+    return starving, switch
+
+
+def row_of(rows, name, corner):
+    found = [row for row in rows if row.get("set") == name and row.get("corner") == corner]
+    if len(found) != 1:
+        raise KeyError(f"{len(found)} {corner} rows of set {name}, not one")
+    return found[0]
+
+
+def offset_split(rows, sets=SPLIT_SETS, corner="ss"):
+    """Pelgrom coefficients (mV2 um2) in sigma^2 = starving / starving area +
+    switch / switch area, fitted by least squares to the named sets."""
+    if len(sets) < 2 or len(set(sets)) != len(sets):
+        raise ValueError(f"the split takes two different sets or more, not {sets!r}")
+
+    xx = xy = yy = xv = yv = 0.0
+    for name in sorted(sets):
+        row = row_of(rows, name, corner)
+        starving, switch = stage_areas(row)
+        variance = positive(row.get("offset_sigma_mv"), f"{name} {corner} offset_sigma_mv") ** 2
+        x, y = 1 / starving, 1 / switch
+        xx, xy, yy = xx + x * x, xy + x * y, yy + y * y
+        xv, yv = xv + x * variance, yv + y * variance
+
+    determinant = xx * yy - xy * xy
+    if determinant <= 1e-9 * xx * yy:
+        raise ValueError(f"sets {', '.join(sets)} do not move the two groups apart")
+    return Split((xv * yy - xy * yv) / determinant, (xx * yv - xy * xv) / determinant)
+
+
+def offset_sigma(split, starving, switch):
+    return math.sqrt(split.starving / starving + split.switch / switch)
+
+
+def window_sigma(range_mv):
+    """Largest offset sigma that keeps the range less 3 sigma on its budget."""
+    return (range_mv - RANGE_MIN * 1e3) / 3
+
+
+def area_for_sigma(split, sigma, starving, switch, switch_share=0.0):
+    """Starving and switch area at which the split gives sigma, the switches
+    taking switch_share of the added area and the starving devices the rest."""
+    for value, what in ((split.starving, "starving coefficient"), (split.switch, "switch coefficient"),
+                        (sigma, "sigma"), (starving, "starving area"), (switch, "switch area")):
+        positive(value, what)
+    if not 0 <= switch_share <= 1:
+        raise ValueError(f"switch share {switch_share} is outside 0 to 1")
+
+    # sigma^2 S W - As W - Aw S is a quadratic in the added area, negative where
+    # either area reaches zero and rising beyond, so the larger root is the one
+    variance, starving_share = sigma ** 2, 1 - switch_share
+    a = variance * starving_share * switch_share
+    b = (variance * (starving * switch_share + switch * starving_share)
+         - split.starving * switch_share - split.switch * starving_share)
+    c = variance * starving * switch - split.starving * switch - split.switch * starving
+    if a == 0:
+        if b <= 0:
+            raise ValueError(f"{sigma:g} mV can't be reached by growing one group alone")
+        added = -c / b
+    else:
+        added = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return starving + starving_share * added, switch + switch_share * added
+
+
+def pair_area(base_area, added_gate, density=STAGE_DENSITY, stages=PAIR_STAGES):
+    """Pair area with added gate area per stage drawn at the stage density."""
+    return base_area + stages * added_gate / density
+
+
+def split_report(path=PAIR_CSV, base="tuned"):
+    """Lines giving the offset split of the pair round and the areas that reach the window."""
+    rows = read_rows(path)
+    lines = []
+
+    # splits
+    for corner in ("ss", "tt"):
+        drawn = row_of(rows, base, corner)
+        starving, switch = stage_areas(drawn)
+        measured = positive(drawn["offset_sigma_mv"], "offset_sigma_mv")
+        gains = ", ".join(f"{name} {row_of(rows, name, corner)['gain_ns_per_mv']}"
+                          for name in (base, "starved", "switched"))
+        lines.append(f"{corner}: {base} {starving:g} / {switch:g} um2 a stage, sigma {measured:.4g} mV, "
+                     f"gain (ns/mV) {gains}")
+        for sets in (SPLIT_SETS, (base, "switched"), (base, "starved", "switched")):
+            split = offset_split(rows, sets, corner)
+            share = (split.switch / switch) / (split.starving / starving + split.switch / switch)
+            fitted = split.starving / starving + split.switch / switch
+            sigma = f"{math.sqrt(fitted):.4g}" if fitted > 0 else "none"
+            lines.append(f"  {'+'.join(sets):24s} starving {split.starving:8.4g}  switch {split.switch:8.4g} "
+                         f"mV2 um2  switch share {100 * share:5.1f} %  fitted sigma {sigma} mV")
+
+    # window and areas
+    ff = row_of(rows, base, "ff")
+    scale = STEP_FF_MAX * 1e3 / positive(ff["step_ff_worst_mv"], "step_ff_worst_mv")
+    base_area = positive(ff["pair_area_um2"], "pair_area_um2")
+    lines.append(f"ff worst step {ff['step_ff_worst_mv']} mV, steps scaled by {scale:.4f} to hold "
+                 f"{STEP_FF_MAX * 1e3:g} mV")
+    for corner in ("ss", "tt"):
+        drawn = row_of(rows, base, corner)
+        starving, switch = stage_areas(drawn)
+        split = offset_split(rows, SPLIT_SETS, corner)
+        range_mv = positive(drawn["range_mv"], "range_mv")
+        for label, factor in (("drawn varactor", 1.0), ("ff step held", scale)):
+            sigma = window_sigma(range_mv * factor)
+            lines.append(f"{corner} {label}: range {range_mv * factor:.4g} mV, window sigma {sigma:.4g} mV")
+            for share in (0.0, 0.5):
+                needed = area_for_sigma(split, sigma, starving, switch, share)
+                added = needed[0] - starving + needed[1] - switch
+                lines.append(f"  switch share {share:.1f}: starving {needed[0]:6.2f}  switch {needed[1]:6.2f} "
+                             f"um2 a stage, pair {pair_area(base_area, added):6.0f} um2")
+    return lines
 
 
 def main(argv=None):
