@@ -29,6 +29,12 @@ WORD_CLEARANCE = 160 + R["met1.space"] + 145 + 5
 
 # room left of a varactor for its node bar and strap
 NODE_CLEARANCE = 650
+NODE_BAR = (300, 130)
+
+# n-well tap of CSIp on the bank's top edge, and the least distance from a
+# node strap's via pad that keeps the met1 space
+VDD_TAP_OFFSET = 700
+NODE_TAP_ROOM = 160 + 145 + 140 + 5
 
 
 def up_to(value, step):
@@ -167,6 +173,16 @@ class Floorplan:
         self.var_x = self.x_st - PAD_OFFSET - self.var_w
         if self.var_x - NODE_CLEARANCE < max(self.x_st - self.pitch, TAP):
             raise ParameterError(f"a {p['var_w']} um varactor does not fit in the {self.pitch / 1000} um stage")
+
+        # The highest node straps reach the bank's top edge, so the CSIp tap
+        # steps right of the node strap wherever a wide varactor brings the two
+        # together.
+        self.node_x = self.var_x - sum(NODE_BAR) // 2
+        self.vdd_tap_p = self.split_p + TAP + VDD_TAP_OFFSET
+        if abs(self.vdd_tap_p - self.node_x) < NODE_TAP_ROOM:
+            self.vdd_tap_p = self.node_x + NODE_TAP_ROOM
+        if self.vdd_tap_p + NODE_TAP_ROOM > self.x_st:
+            raise ParameterError(f"no room for the CSIp well tap beside a {p['var_w']} um varactor")
 
     # -----------------------------------------------------------------------
     # Ring boxes (outer edges) of each strip

@@ -5,7 +5,8 @@ import pytest
 
 from ligand_timing import sizing
 from ligand_timing.cells import build_set, line_pair
-from ligand_timing.floorplan import TAP, Floorplan, box_area, gate_area, stage_gate_area
+from ligand_timing.floorplan import (NODE_TAP_ROOM, TAP, VDD_TAP_OFFSET, Floorplan, box_area, gate_area,
+                                     stage_gate_area)
 from ligand_timing.model import sets
 from ligand_timing.rings import LATTICE
 from ligand_timing.tech import ParameterError
@@ -111,3 +112,17 @@ def test_lines_cross_connected(cells):
     assert refs["plus"]["vcp"] == "inp" and refs["plus"]["vcn"] == "inn"
     assert refs["minus"]["vcp"] == "inn" and refs["minus"]["vcn"] == "inp"
     assert set(line_pair.PORTS) == set(cells["line_pair"].ports)
+
+
+# ---------------------------------------------------------------------------
+# CSIp well tap beside the varactor node strap
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("width", [3.0, 4.2, 6.0, 8.4])
+def test_well_tap_clear_of_the_node_strap(width):
+    plan = Floorplan(dict(sizing.load(), var_w=width))
+    assert abs(plan.vdd_tap_p - plan.node_x) >= NODE_TAP_ROOM
+
+
+def test_well_tap_stays_put_where_nothing_meets_it():
+    plan = Floorplan(sizing.load())
+    assert plan.vdd_tap_p == plan.split_p + TAP + VDD_TAP_OFFSET

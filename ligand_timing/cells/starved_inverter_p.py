@@ -8,7 +8,6 @@ from ..rings import nwell_ring, ptap_ring
 from .. import sizing
 
 PORTS = ("vdd", "vss", "in", "out", "bias")
-VDD_TAP_OFFSET = 700
 
 
 def build(sizes=None, plan=None):
@@ -40,5 +39,5 @@ def build(sizes=None, plan=None):
     cell.pin("out", out_strap)
     cell.pin("bias", gate_track(cell, pmos, pdrawn, "bias"))
     cell.pin("vss", nring.rail(cell, "top"))
-    cell.pin("vdd", pring.tap_off(cell, plan.split_p + TAP + VDD_TAP_OFFSET, "bottom"))
+    cell.pin("vdd", pring.tap_off(cell, plan.vdd_tap_p, "bottom"))
     return cell

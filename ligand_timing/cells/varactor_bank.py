@@ -2,7 +2,7 @@
 # varactor_bank.py   Nine pMOS varactors in one n-well
 # ---------------------------------------------------------------------------
 from ..devices import STRAP_HALF, Gate, Island, draw_island
-from ..floorplan import TAP, TRIMMED, Floorplan, inner, strap, track, via_on_strap
+from ..floorplan import NODE_BAR, TAP, TRIMMED, Floorplan, inner, strap, track, via_on_strap
 from ..layout import Cell
 from ..rings import nwell_ring
 from ..tech import RULES as R
@@ -13,7 +13,7 @@ NODES = [f"a{index}" for index in range(TRIMMED)]
 PORTS = ("vdd", *GATES, *NODES)
 
 # node bar left of the diffusion, clear of the poly end
-BAR = (300, 130)
+BAR = NODE_BAR
 
 
 def node_of(index):
