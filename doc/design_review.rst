@@ -41,12 +41,12 @@ the project, unless the row names the run that gave them.
      - Offset sigma budgets per corner, starving devices near ten times the
        starting area and wider switches, sized by the model with the step's
        own spread as eq. 7's statistical term.
-     - Step 2, built: the offset sizing study (``doc/sizing.rst``, 40
-       samples of the extracted line pair at each corner for thirteen size
-       sets) and ``tests/test_compare.py``, which holds the model's line
-       delay, gain and step to the extracted pair at tt within 25 %
+     - The offset sizing study (``doc/sizing.rst``, 40 samples at each
+       corner, on the extracted line pair for the nine sets of section 8)
+       and ``tests/test_compare.py``, which holds the model's line delay,
+       gain and step to the extracted pair at tt within 10 %
        (``doc/model_vs_ngspice.csv`` at every corner). No set meets every
-       budget. The chosen one is 0.43 mV under the range budget at ss
+       budget. The drawn set's worst ff step is 2.01 mV against 1.8 mV
        (``misses:sizing_range_budget_ss``).
    * - R3
      - The hold latch powers up metastable and resolves in about 40 ns, so a
@@ -54,8 +54,11 @@ the project, unless the row names the run that gave them.
      - medium
      - Every transient makes a conversion of the opposite sign first and reads
        the decision as a level after both line outputs cross VDD/2.
-     - Step 4: the decision bench at every corner for both signs, and a bench
-       test with a window cut short, which must fail.
+     - The decision bench (``benches/decision.sp``) at tt, ss and ff in
+       ``signoff run``, timing both signs after a conversion of the other
+       sign. With its transient cut short of the ss line, ``signoff sim``
+       voided the run on the missing crossing (``doc/comparator.rst``,
+       section 7).
    * - R4
      - The residual read from the line outputs misses the detector's own
        offset and fails about one sample in six on a sound design.
@@ -85,7 +88,10 @@ the project, unless the row names the run that gave them.
        of the doubled-varactor line at ss, so the fault voids the run.
      - medium
      - Windows are sized from the slowest corner with the fault applied.
-     - Step 4: the varactor_width_doubled fault, caught by the step row.
+     - The varactor_width_doubled fault, caught by the step row at every
+       corner. The step bench sizes its clock from its own line, and the
+       52 kHz benches have a 9.6 us high phase, eight times the ss line with
+       the fault (1.17 us).
    * - R8
      - Eq. 7 as the paper writes it has no solution at a reachable offset.
      - high
@@ -125,9 +131,8 @@ the project, unless the row names the run that gave them.
 =============================
 
 Two further cases were found by reading the plan and the specification. Both
-hold for the plan, and both concern parts that are not built yet, so each is
-listed on ``signoff/pending`` as a ``misses:`` row until its covering test
-passes. The rule that each adds to its part is stated below.
+hold for the plan. C1 is covered by the decision bench, and C2 stays listed
+on ``signoff/pending`` as a ``misses:`` row until the trim bench covers it. The rule that each adds to its part is stated below.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +151,14 @@ passes. The rule that each adds to its part is stated below.
        never see it.
      - phase_detector has a clk port, and the arbiter can load the hold
        latch only while clk is high.
-     - The trim bench checks that out is unchanged just before the next
-       rising edge, for both signs (``misses:falling_edge_overwrite``).
+     - The decision bench reads out just before the next rising edge for both
+       signs and for this case, where any change fails the row. On the drawn
+       block both lines reset within 0.74 to 1.43 ns of each other and the
+       arbiter's qb dips only to 0.97 V, so the planted fault
+       hold_latch_unclocked (clock gates on qn alone) is not seen by the
+       bench. ``tests/test_phase_detector.py`` resets the detector's inputs
+       30 ns apart and catches it, and that test is the fault's check. The
+       trim bench is to read out the same way.
    * - C2
      - range_mv taken as the line delay difference over the gain leaves out
        the phase detector's own offset. At ff a detector skew sigma of
@@ -167,8 +178,8 @@ The plan for steps 3 to 5 (abutting rows under an area budget, a clocked hold
 latch, a range that includes the detector offset, the trim bench and its run
 cost) was reviewed after steps 1 and 2 were built. Its five findings are
 listed in the following table, in the form of section 1, with the fixes of the
-ligand-timing architecture, sections 5.1, 6 and 6.1. N4 is covered within
-step 3. The others are not covered yet, and each stays named as such in this
+ligand-timing architecture, sections 5.1, 6 and 6.1. N3 and N4 are covered,
+N2 in part. The others are not covered yet, and each stays named as such in this
 table until the work in its row has landed.
 
 .. list-table::
@@ -208,9 +219,11 @@ table until the work in its row has landed.
        varactor fault applied, and take their conversions as a staircase of
        words and inputs in one transient. One ff trim sample is compared
        once with a 52 kHz run, outside CI.
-     - Not covered yet. Steps 4 and 5 (step and trim benches): the recorded
-       CPU time of one trim sample at each corner (30 s or less), and of a
-       whole ``signoff run`` on 2 and 8 cores.
+     - In part. The step bench runs per-corner clock phases and the 52 kHz
+       benches coarser steps held against a tenth of them, and every bench
+       run takes 7 to 19 s of CPU (``doc/comparator.rst``, section 7). Not
+       covered yet: the trim bench and its CPU time of one sample at each
+       corner, and a whole ``signoff run`` with it on 2 and 8 cores.
    * - N3
      - The chosen sizes spend the power budgets. The ff leakage of the tuned
        set is 44.2 nW (``doc/sizing_results.csv``), but the charge of the
@@ -224,8 +237,10 @@ table until the work in its row has landed.
        is bought with starving area, whose gates are static, and power is
        saved on the switched nodes (short nfet switches, a varactor scaled
        with its node, shorter wiring).
-     - Not covered yet. Step 3: the power figures of the sizing round on the
-       pair. Step 4: the power row at every corner.
+     - The power figures of the sizing round on the pair (``doc/sizing.rst``,
+       section 8), and the power row at every corner on the block: 85.7,
+       73.8 and 144.4 nW at tt, ss and ff. The row is met and the plan's
+       budgets of 28 and 100 nW are missed (``misses:sizing_range_budget_ss``).
    * - N4
      - The window needs less ss offset at the same step ratio
        (``doc/sizing.rst``, section 5), so more starving area and perhaps more
@@ -241,8 +256,9 @@ table until the work in its row has landed.
        5000 um2, and the trade is recorded.
      - Step 3, in part: line_pair.area_um2 of 2943 um2 in signoff's report
        and a density of 20.5 % for one abutted stage (``doc/sizing.rst``,
-       section 7). The areas that open the window are computed in the next
-       sizing round. Step 4: the area row in ``signoff run``.
+       section 7), the areas that open the window computed from the round's
+       own samples (section 8.1), and the area row in ``signoff run``
+       (octd_comparator 3747 um2).
    * - N5
      - trim.step_mv taken as the next step of the slower line reads bit 0 in
        nearly every ff sample, because calibration leaves x at 0 in most of

@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from ligand_timing import netlist
 from ligand_timing.cells import build_set, octd_comparator, phase_detector
 from ligand_timing.corners import corners, model_library
 from ligand_timing.floorplan import box_area
 
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "netlist" / "phase_detector.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -83,12 +82,15 @@ def edges(first, second):
 def simulate(sources, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+
+    # the generator's own netlist, so that a planted fault in it shows here
+    schematic = netlist.write(phase_detector.build(), tmp_path / "phase_detector.spice")
     process, vdd, temp = corners()["tt"]
     deck = "\n".join([
         "* phase detector logic",
         f".lib {model_library()} {process}",
         f".temp {temp}",
-        f".include {SCHEMATIC}",
+        f".include {schematic}",
         f"vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
         f"vclk clk 0 {CLOCK}",

@@ -10,6 +10,11 @@ trimmed by inversion-mode pMOS varactors, and a binary phase detector, at
 `signoff/octd_comparator.toml`, and what is not built or not met yet is listed
 in `signoff/pending`.
 
+The comparator block `octd_comparator` holds the line pair and the phase
+detector in one ring (`doc/comparator.rst`). Its power, decision and step
+benches (`benches/`) run on the extracted block at tt, ss and ff in
+`signoff run`.
+
 The cells of a line abut as rows and share the edges of their guard rings,
 and the two lines of `line_pair` are mirrored about the axis that carries the
 clock and the inputs. `ligand_timing/floorplan.py` places every device and
