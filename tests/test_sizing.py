@@ -13,7 +13,11 @@ from ligand_timing.tech import ParameterError
 
 def test_cells_draw_the_chosen_sizes():
     chosen = sizing.load()
-    for cell in build_set().values():
+    for name, cell in build_set().items():
+        # the phase detector draws its own fixed sizes
+        if name == "phase_detector":
+            assert not set(sizing.KEYS) & set(cell.params)
+            continue
         assert {key: cell.params[key] for key in sizing.KEYS} == chosen
     assert set(sets.SETS) >= {"start"}
 
