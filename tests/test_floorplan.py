@@ -71,8 +71,8 @@ def test_every_study_set_draws(name):
 # Density, held against a worked count
 # ---------------------------------------------------------------------------
 def test_stage_gate_area_by_hand():
-    # 3 x 2 x 1 + 2 x 1 + 2 x 1 (CSIn), 6 x 2 x 1 + 2 x 1 + 2 x 1 (CSIp), 4.2 x 1
-    assert stage_gate_area(Floorplan(sizing.load())) == pytest.approx(30.2)
+    # tuned38: 3 x 2 x 1 + 2 x 1 + 2 x 1 (CSIn), 6 x 2 x 1 + 2 x 1 + 2 x 1 (CSIp), 3.8 x 1
+    assert stage_gate_area(Floorplan(sizing.load())) == pytest.approx(29.8)
 
 
 def test_line_gate_area_is_nine_stages(cells):

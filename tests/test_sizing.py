@@ -55,7 +55,7 @@ def test_unknown_set_refused():
 
 
 # ---------------------------------------------------------------------------
-# Drawn set against the budgets, from the committed study table
+# Drawn set against the budgets, from the pair round table
 # ---------------------------------------------------------------------------
 def drawn_rows():
     import csv
@@ -64,7 +64,7 @@ def drawn_rows():
 
     origin = json.loads(sizing.SIZING.read_text())["origin"]
     name = re.match(r"set (\S+) of the offset sizing study", origin).group(1)
-    table = Path(__file__).resolve().parent.parent / "doc" / "sizing_results.csv"
+    table = Path(__file__).resolve().parent.parent / "doc" / "sizing_pair_round.csv"
     lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
     rows = []
     for row in csv.DictReader(lines):
@@ -87,7 +87,9 @@ def test_drawn_set_is_in_the_table():
 # Only a missed budget may fail here; a table without the set raises
 # something else, which fails the test outright.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the drawn set misses budgets, listed as misses:sizing_range_budget_ss in signoff/pending")
+                   reason="on the pair tuned38 has a worst ff step of 1.82 mV over 40 samples against 1.8 mV, and "
+                          "draws 78.25 nW at tt and 131.2 nW at ff against 28 and 100 nW "
+                          "(doc/sizing_pair_round.csv), listed as misses:sizing_range_budget_ss in signoff/pending")
 def test_drawn_set_meets_every_budget():
     from ligand_timing.model import study
     name, rows = drawn_rows()
