@@ -106,7 +106,9 @@ along the axis from the left end, vdd comes across from the pair's right
 end and vss from both outer rails. One p-tap ring encloses the block.
 
 The areas of the new cells are given in the following table (``signoff run
-signoff/octd_comparator.toml``, report.json).
+signoff/octd_comparator.toml`` on the tuned38 sizes, report.json). The
+varactor of tuned38 (3.8 um) is narrower than that of tuned (4.2 um) but
+leaves the bank's outline unchanged, so every area is the same for both sets.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +165,10 @@ own gain at x, taken as linear between x = 0 and 7, plus the other line's
 gain at x = 0, which is the arithmetic of the line pair runner. Fed through
 ``PairRun.all_steps``, the same delays give the same step_mv to ten digits.
 Because the bench sizes its clock from its own line, a run with the
-varactors doubled (1.18 to 1.34 times slower) still completes every
+varactors doubled (1.17 to 1.33 times slower) still completes every
 conversion, and the planted fault varactor_width_doubled fails the step row
-at every corner (2.23 to 3.28 mV in the bench's own fault run).
+at every corner (2.11 to 3.01 mV in the fault run of ``signoff run`` on the
+tuned38 sizes).
 
 The step bench uses the line pair runner's largest time steps (1 ns at tt,
 4 ns at ss and 0.5 ns at ff). At 52 kHz a time point costs 3 to 4 ms and the
@@ -182,7 +185,8 @@ line pair runner.
 5. Results
 ==========
 
-The figures of the block are given in the following table (``signoff run
+The block draws the sizes of set tuned38 (``ligand_timing/sizing.json``).
+Its figures are given in the following table (``signoff run
 signoff/octd_comparator.toml``, spec/values.csv). The budgets are those of
 the plan, which keep a margin to the specification's rows.
 
@@ -196,23 +200,23 @@ the plan, which keep a margin to the specification's rows.
      - Row
      - Budget
    * - power_nw
-     - 85.7
-     - 73.8
-     - 144.4
+     - 83.2
+     - 73.0
+     - 142.8
      - 150 at most
      - 28 at tt, 100 at ff, both missed
    * - decision_us
-     - 0.160
-     - 0.871
-     - 0.079
+     - 0.154
+     - 0.832
+     - 0.078
      - 5 at most
      - 3 at ss, met
    * - step_mv
-     - 1.433
-     - 1.573
-     - 1.887
+     - 1.333
+     - 1.475
+     - 1.726
      - 2 at most
-     - 1.8 at ff, missed
+     - 1.8 at ff, met without mismatch
    * - area_um2
      - 3747.3
      -
@@ -220,12 +224,13 @@ the plan, which keep a margin to the specification's rows.
      - 6000 at most
      - 4000, met
 
-Every row is met. The ff power leaves 4 % to its row and the ff step 6 %.
-The power and step budgets of the plan are missed by the drawn sizes, as the
-sizing round on the pair found (``doc/sizing.rst``, section 8), and they stay
+Every row is met. The ff power leaves 5 % to its row and the ff step 14 %.
+The power budgets of the plan are missed by the drawn sizes. The ff step
+budget holds for the block without mismatch, but the worst of 40 mismatch
+samples of the pair is 1.82 mV (``doc/sizing.rst``, section 8). Both stay
 listed as ``misses:sizing_range_budget_ss``. With VCDL+ at x = 7 and inp
 below inn (the fourth conversion of the decision bench) the decision took
-0.139, 0.711 and 0.070 us.
+0.138, 0.691 and 0.071 us.
 
 6. Power against a hand calculation
 ===================================
@@ -254,30 +259,38 @@ The terms for one line are given in the following table.
      - next M1n and M2p gates (eight stages), arbiter input (0.84 and 0.42 x 1 um)
      - 274.1
    * - st0 to st7, outp
-     - nine varactors at 4.2 x 1 um, bits at 1
-     - 308.4
+     - nine varactors at 3.8 x 1 um, bits at 1
+     - 279.1
    * - mid and st
      - extracted wiring, 4.8 fF a CSIn output and 4.7 to 5.2 fF a CSIp output
-     - 88.6
+     - 88.3
    * - Total
      -
-     - 967.7
+     - 938.1
 
-Two lines give 1.94 pF, so C V^2 f at 1.0 V and 52 kHz is 100.6 nW. The
+Two lines give 1.88 pF, so C V^2 f at 1.0 V and 52 kHz is 97.6 nW. The
 internal nodes of the phase detector, the drain junctions and the starving
 devices' head and tail nodes are left out of the bound, and the extracted
-wiring of the head and tail nodes alone is 37 fF a line. The bench's 85.7 nW
+wiring of the head and tail nodes alone is 37 fF a line. The bench's 83.2 nW
 at tt, whose leakage is about 1 nW (the sizing round's leakage run of the
 pair), is 0.85 of the bound. A bench that read half or twice its power would
 land at 0.43 or 1.7 of it. At ff the bound plus the pair's 44 nW of leakage
-is 145 nW, against 144.4 nW from the bench.
+is 142 nW, against 142.8 nW from the bench.
 
 7. Cost
 =======
 
-The CPU time of each bench run is given in the following table, measured by
-running the decks that ``signoff run`` wrote, single-threaded, three at a time
-on this machine (8 cores). About 5 s of each run loads the models.
+The CPU time of each bench run is given in the following table, measured as
+user plus system time (``/usr/bin/time``) of the decks that ``signoff run``
+wrote for the tuned38 sizes, copied and rerun single-threaded (``set
+num_threads=1`` with ``ngbehavior=hsa`` and ``ng_nomodcheck`` in
+``.spiceinit``), three at a time on this machine (8 cores). The table gives
+the one pass of five during which no other simulation ran. In the four other
+passes, which shared the machine with other simulations for part of their
+time, the same deck took 0.7 to 1.8 times as long, so a figure is good to no
+better than about a factor of 1.5. Loading the models and the operating
+point take under 1 s of each run (the tt power deck with its transient
+removed).
 
 .. list-table::
    :header-rows: 1
@@ -287,20 +300,20 @@ on this machine (8 cores). About 5 s of each run loads the models.
      - ss (s)
      - ff (s)
    * - power
-     - 17.2
-     - 13.8
-     - 19.2
+     - 14.9
+     - 14.2
+     - 20.9
    * - decision
-     - 6.9
-     - 15.0
-     - 10.4
+     - 8.5
+     - 18.0
+     - 12.7
    * - step
-     - 12.5
-     - 17.5
-     - 17.5
+     - 13.0
+     - 17.2
+     - 13.5
 
-The whole ``signoff run signoff/octd_comparator.toml`` took 1 min 42 s of
-wall time and 4 min 54 s of CPU on 8 cores, with DRC, LVS and extraction of
+The whole ``signoff run signoff/octd_comparator.toml`` took 1 min 29 s of
+wall time and 4 min 10 s of CPU on 8 cores, with DRC, LVS and extraction of
 seven cells, the three benches at three corners and five planted faults.
 
 With the decision bench's transient cut to end 0.5 us after the second

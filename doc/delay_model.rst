@@ -38,17 +38,18 @@ step's own spread at ff and by eq. 8 at every corner instead (section 6).
 =====================================
 
 With every delay taken as set by its own current, the stage gain of the
-characterisation chain came out 14, 12 and 17 % above the chain's own at tt,
-ss and ff. The line delays held, so this error alone made the gain 13 to 18 %
-high and the step 10 to 15 % low against the extracted pair (section 4).
+characterisation chain comes out 14, 12 and 16 % above the chain's own at tt,
+ss and ff. The line delays held, so on the tuned sizes this error alone made
+the gain 13 to 18 % high and the step 10 to 15 % low against the extracted
+pair (section 4).
 
 The chain therefore also moves each bias alone by 5 mV, the nfet bias in one
 pair of chains and the pfet bias in another, and a third pair moves the pfet
 bias with bit 0 on the stage under test. The delay each current sets is the
 stage delay moved per volt over gm/I of its device, and the kappa factors are
 that delay over tdn, tdp and tdp(1) - tdp(0). The following table gives them
-from ``python3 -m ligand_timing.model.characterise --extracted
-build/extracted/delay_line.spice --jobs 3``, with the stage gain of the
+for the tuned38 sizes from ``python3 -m ligand_timing.model.characterise
+--extracted build/extracted/delay_line.spice``, with the stage gain of the
 paper's form and of the chain.
 
 .. list-table::
@@ -61,32 +62,32 @@ paper's form and of the chain.
      - M0p drain-source (V)
      - Stage gain, paper form / chain (ns/mV)
    * - tt
-     - 4.58, 9.00
-     - 1.22, 0.59, 0.90
+     - 4.57, 8.65
+     - 1.23, 0.57, 0.89
      - 20
      - 0.27
-     - 0.2015 / 0.1762
+     - 0.1969 / 0.1724
    * - ss
-     - 14.93, 69.74
-     - 0.68, 0.95, 0.97
-     - 9
+     - 14.81, 66.39
+     - 0.69, 0.95, 0.98
+     - 10
      - 0.33
-     - 1.695 / 1.518
+     - 1.628 / 1.457
    * - ff
-     - 2.55, 3.90
-     - 1.21, 0.30, 0.45
+     - 2.54, 3.76
+     - 1.21, 0.29, 0.44
      - 34
      - 0.19
-     - 0.0667 / 0.0572
+     - 0.0657 / 0.0567
 
-Only part of the CSIp delay is set by Idp, 59 % at tt and 30 % at ff. The
+Only part of the CSIp delay is set by Idp, 57 % at tt and 29 % at ff. The
 rest follows the input edge, which Idn sets, or neither current. The share
 falls with the M0p drain-source voltage at the start of the edge, which is
 consistent with the 2 by 1 um series switch taking over from the 12 um
 starving pfet. The
 Idn part exceeds tdn at tt and ff, because the mid edge that M0n sets also
 paces the following CSIp. The paper's form counts the whole of both half
-delays in the gain, including the 9 to 34 % of the stage set by neither
+delays in the gain, including the 10 to 34 % of the stage set by neither
 current, and so overstates it at every corner. The gains of the two biases
 moved alone sum to the chain's gain with both moved within 0.1 % at every
 corner.
@@ -97,9 +98,9 @@ corner.
 The parameters are measured by the command of section 2 (``make
 characterise``) on one stage of the drawn sizes inside a short schematic
 chain, at each corner, and the mean wiring of the extracted ``delay_line``
-(abutted rows) is added to CL1 (4.8 fF) and CL2 (5.1 fF). The results are
+(abutted rows) is added to CL1 (4.8 fF) and CL2 (5.0 fF). The results are
 written to ``ligand_timing/model/characterisation.json`` and are given for
-the tuned sizes in the following table. The kit's varactor spread is the
+the tuned38 sizes in the following table. The kit's varactor spread is the
 relative spread of Cvar(1) - Cvar(0) over 40 mismatch samples of the drawn
 varactor, recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
 
@@ -120,32 +121,32 @@ varactor, recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
      - 2503
      - 3655
      - 19.8, 12.3
-     - 21.8, 24.8
-     - 26.2, 6.9
-     - -0.16, 0.17, -0.16
-     - 1.22, 0.59, 0.90
-     - 0.043, 0.041
-     - 0.94
+     - 21.9, 24.6
+     - 23.7, 6.3
+     - -0.17, 0.17, -0.17
+     - 1.23, 0.57, 0.89
+     - 0.043, 0.040
+     - 0.98
    * - ss
      - 847
      - 292
      - 24.2, 19.1
-     - 20.8, 19.6
-     - 20.2, 7.3
-     - 0.05, -0.09, -0.20
-     - 0.68, 0.95, 0.97
-     - 0.053, 0.059
-     - 1.85
+     - 20.8, 19.5
+     - 18.3, 6.6
+     - 0.04, -0.10, -0.21
+     - 0.69, 0.95, 0.98
+     - 0.053, 0.058
+     - 1.92
    * - ff
      - 5397
      - 11814
      - 16.1, 6.6
-     - 24.9, 29.7
-     - 29.6, 6.7
-     - -0.13, 0.41, -0.03
-     - 1.21, 0.30, 0.45
-     - 0.035, 0.029
-     - 0.40
+     - 25.0, 29.4
+     - 26.7, 6.0
+     - -0.13, 0.43, -0.03
+     - 1.21, 0.29, 0.44
+     - 0.035, 0.028
+     - 0.43
 
 The same run holds the model against a nine-stage schematic line of the
 chain's stage. Gain and step there are within 3 % at every corner, where the
@@ -158,14 +159,13 @@ The model is held to the extracted ``line_pair`` cell, run by
 ``ligand_timing/model/line_pair.py`` with both words at all ones and with one
 bit of VCDL+ cleared, within 10 %. The tt comparison is a test
 (``tests/test_compare.py``), which first checks that the extracted pair
-carries the drawn starving and varactor widths. ``python3 -m
-ligand_timing.model.compare --netlist
-build/study/tuned/extracted/line_pair.spice --output
-doc/model_vs_ngspice.csv`` recorded every corner, from which the following
-table is taken. The sizing study extracts each of its sets to
-``build/extracted/line_pair.spice`` in turn and keeps a copy per set, so the
-run took the copy of the drawn set, which is identical to the extraction of
-the committed sizes in a clean build.
+carries the drawn starving and varactor widths. ``make compare``
+(``python3 -m ligand_timing.model.compare --output doc/model_vs_ngspice.csv``)
+recorded every corner on the extraction of the tuned38 sizes
+(``build/extracted/line_pair.spice`` from ``make extract``), from which the
+following table is taken. The ngspice figures agree with the tuned38 rows of
+the sizing round on the pair (``doc/sizing_pair_round.csv``) to the digits
+given there.
 
 .. list-table::
    :header-rows: 1
@@ -175,21 +175,21 @@ the committed sizes in a clean build.
      - Gain, model / ngspice (ns/mV)
      - Step, model / ngspice (mV)
    * - tt
-     - 142.8 / 143.0 (-0.1 %)
-     - 1.933 / 1.887 (+2.4 %)
-     - 1.411 / 1.420 (-0.6 %)
+     - 139.6 / 139.7 (-0.1 %)
+     - 1.898 / 1.860 (+2.1 %)
+     - 1.300 / 1.291 (+0.7 %)
    * - ss
-     - 894 / 849 (+5.3 %)
-     - 16.00 / 15.28 (+4.7 %)
-     - 1.428 / 1.490 (-4.2 %)
+     - 863 / 817 (+5.6 %)
+     - 15.45 / 14.70 (+5.2 %)
+     - 1.340 / 1.402 (-4.4 %)
    * - ff
-     - 66.7 / 67.6 (-1.3 %)
-     - 0.628 / 0.633 (-0.7 %)
-     - 1.805 / 1.839 (-1.9 %)
+     - 65.5 / 66.3 (-1.3 %)
+     - 0.6227 / 0.6195 (+0.5 %)
+     - 1.661 / 1.700 (-2.3 %)
 
 The first attempt at the cause (section 2) met 10 % at every corner. Before
-it, the same comparison gave the gain +13.5, +18.1 and +13.0 % and the step
--10.4, -14.9 and -13.5 % at tt, ss and ff.
+it, the same comparison on the tuned sizes gave the gain +13.5, +18.1 and
++13.0 % and the step -10.4, -14.9 and -13.5 % at tt, ss and ff.
 
 5. Step spread
 ==============
@@ -205,7 +205,7 @@ form agreed with the formula as it stood, so no term was changed apart from
 the kappa factors.
 
 The following table compares the spread of the largest ff step (x = 6,
-1.834 mV in the model) with the sizing study's figures.
+1.685 mV in the model of the tuned38 sizes) with the sizing study's figures.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +215,13 @@ The following table compares the spread of the largest ff step (x = 6,
      - ff step sigma (mV)
    * - Model, ``python3 -m ligand_timing.model.delay``
      - 5 %
-     - 0.094
+     - 0.086
    * - Model, ``python3 -m ligand_timing.model.delay --varactor-sigma 0.004``
      - 0.4 %
-     - 0.020
+     - 0.018
+   * - Sizing study on the abutted pair, set tuned38 (``doc/sizing_pair_round.csv``, ``step_ff_sigma_mv``)
+     - kit
+     - 0.032
    * - Sizing study on the abutted pair, set tuned (``doc/sizing_pair_round.csv``, ``step_ff_sigma_mv``)
      - kit
      - 0.034
@@ -226,31 +229,33 @@ The following table compares the spread of the largest ff step (x = 6,
      - kit
      - 0.028
 
-Both study figures are taken at x = 6, the bit with the largest nominal ff
-step, over 40 samples. The abutted pair spreads its step 22 % more than the
-earlier layout (0.0339 against 0.0277 mV). The model's figure is 2.8 times
-the pair's (3.4 times the earlier layout's), and most of it is the paper's
-5 % on the varactor, which the kit's mismatch models do not show (0.40 % at
-ff, section 3). With the kit's spread the model is 0.014 mV, or 41 %, under
-the pair, where it was 0.008 mV (28 %) under the earlier layout. The pair's
-figure does not change the conclusion that the 5 % term sets the model's
-figure, but the model with the kit's spread now misses a larger part of the
-measured spread. The switches' own mismatch is not in the model, and at ff
+Every study figure is taken at x = 6, the bit with the largest nominal ff
+step, over 40 samples. For the tuned set the abutted pair spreads its step
+22 % more than the earlier layout (0.0339 against 0.0277 mV). The model's
+figure is 2.7 times that of the pair for tuned38 (0.0860 against 0.0315 mV),
+and most of it is the paper's 5 % on the varactor, which the kit's mismatch
+models do not show (0.43 % at ff, section 3). With the kit's spread the
+model is 0.013 mV, or 42 %, under the pair. For the tuned sizes it was
+0.014 mV (41 %) under the pair and 0.008 mV (28 %) under the earlier layout.
+The pair's figure does not change the conclusion that the 5 % term sets the
+model's figure, but the model with the kit's spread misses a larger part of
+the measured spread on the pair than on the earlier layout. The switches' own mismatch is not in the model, and at ff
 the switches set most of tdp, so they may account for the rest.
 
 6. Varactor sizing
 ==================
 
-``python3 -m ligand_timing.model.delay`` finds no width on the new
-characterisation. The widest varactor that keeps the ff step with its 3 sigma
-spread at 1.8 mV or less is 3.545 um, where the tt range of eq. 8 is
-6.184 mV, 0.316 mV short of 6.5 mV. The study draws 4.2 um, at which the
-model puts the ff step with its spread at 2.115 mV. With the kit's varactor
-spread (``--varactor-sigma 0.004 --no-size-test``) the model chooses
-3.595 um, with a step of 1.632 mV and a tt range of 6.670 mV. The same
-command gives the offset sigma as 0.97, 1.21 and 1.16 mV at tt, ss and ff
-with 5 % on the varactor, and 0.80, 1.10 and 0.91 mV with 0.4 %. On the
-earlier layout the 40-sample study gave 0.85, 1.13 and 0.89 mV.
+``python3 -m ligand_timing.model.delay`` finds no width on the
+characterisation of the tuned38 sizes. The widest varactor that keeps the ff
+step with its 3 sigma spread at 1.8 mV or less is 3.505 um, where the tt
+range of eq. 8 is 6.087 mV, 0.413 mV short of 6.5 mV. The block draws
+3.8 um, at which the model puts the ff step with its spread at 1.943 mV.
+With the kit's varactor spread (``--varactor-sigma 0.004 --no-size-test``)
+the model chooses 3.590 um, with a step of 1.648 mV and a tt range of
+6.662 mV. The same command gives the offset sigma as 0.96, 1.19 and 1.14 mV
+at tt, ss and ff with 5 % on the varactor, and 0.80, 1.08 and 0.92 mV with
+0.4 %. On the abutted pair the 40-sample study gave tuned38 0.88, 1.19 and
+0.98 mV (``doc/sizing_pair_round.csv``).
 
 7. Limits of the model
 ======================

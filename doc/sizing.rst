@@ -209,20 +209,65 @@ the three corners and the ff step row the worst of the ff samples.
 5. Chosen sizes
 ===============
 
-No set meets every budget. The tuned set is drawn by the cells
-(``python3 -m ligand_timing.model.sets tuned``), because it misses one budget
-by the least: its ss range less three sigma is 6.07 mV, 0.43 mV under the
-6.5 mV budget and 0.07 mV over the 6 mV range row. It holds the ff step at
-1.77 mV worst of 40 samples, a step ratio of 1.346, an ss line of 0.97 us and
-44.2 nW of ff leakage. Its offset sigma is 0.85, 1.13 and 0.89 mV at tt, ss
-and ff, and its worst offset of the samples is 2.72 mV (ss).
+The cells draw set tuned38 (``python3 -m ligand_timing.model.sets
+tuned38``), which keeps the devices of tuned and narrows the varactor from
+4.2 to 3.8 um. It was chosen in the round on the abutted pair for the reasons
+given in section 8.2. Its figures there are compared with the budgets in the
+following table (``doc/sizing_pair_round.csv``, 40 samples at each corner),
+with those of tuned beside them.
 
-The window between the two binding budgets is closed. With a ratio of 1.35
-and an ss offset sigma of 1.13 mV, the ss range needs a smallest step of
-1.41 mV, which puts the ff step at 1.9 mV. The tuned2 set (varactor 4.6 um)
-shows this. It meets the range with 6.56 mV at ss, but its worst ff step of
-1.91 mV is 0.11 mV over the budget and its step ratio of 1.351 is over 1.35.
-The window opens only with less ss offset at the same ratio.
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Limit
+     - tuned38
+     - tuned
+   * - 7 x step - 3 x offset sigma, least of three corners (mV)
+     - 6.5 or more
+     - 6.63 (ss)
+     - 7.50 (tt)
+   * - Largest over smallest step
+     - 1.35 or less
+     - 1.350
+     - 1.341
+   * - Step at ff, worst of samples (mV)
+     - 1.8 or less
+     - 1.82
+     - 2.01
+   * - Line delay at ss (us)
+     - 3 or less
+     - 0.82
+     - 0.85
+   * - Power at tt, ff (nW)
+     - 28, 100 or less
+     - 78.3, 131.2
+     - 79.8, 133.3
+   * - line_pair area (um2)
+     - 3400 or less
+     - 2943
+     - 2943
+
+No set meets every budget, and tuned38 misses the ff step budget by 0.02 mV
+and both power budgets. Its offset sigma on the pair is 0.88, 1.19 and
+0.98 mV at tt, ss and ff, and its worst offset of the samples is 3.17 mV
+(ss). These misses are listed as ``misses:sizing_range_budget_ss`` in
+``signoff/pending``.
+
+The second round had chosen tuned, because on the earlier layout it missed
+one budget by the least. Its ss range less three sigma there was 6.07 mV,
+0.43 mV under the 6.5 mV budget, and it held the ff step at 1.77 mV worst of
+40 samples, a step ratio of 1.346, an ss line of 0.97 us and 44.2 nW of ff
+leakage. Its offset sigma was 0.85, 1.13 and 0.89 mV at tt, ss and ff, and
+its worst offset of the samples 2.72 mV (ss).
+
+On the earlier layout the window between the two binding budgets was closed.
+With a ratio of 1.35 and an ss offset sigma of 1.13 mV, the ss range needed a
+smallest step of 1.41 mV, which put the ff step at 1.9 mV. The tuned2 set
+(varactor 4.6 um) showed this. It met the range with 6.56 mV at ss, but its
+worst ff step of 1.91 mV was 0.11 mV over the budget and its step ratio of
+1.351 was over 1.35. The abutted pair moved both figures, so the window is
+taken up again in section 8.
 
 6. Findings
 ===========
@@ -269,10 +314,11 @@ inp and inn, both lines rise to it at the same x, and both outputs leave at
 the right end over mirrored wires. The geometry is set by
 ``ligand_timing/floorplan.py``.
 
-The areas of the tuned set are given in the following table (``signoff run
-signoff/octd_comparator.toml``, report.json, and ``python3 -m
+The areas of the drawn set, tuned38, are given in the following table
+(``signoff run signoff/octd_comparator.toml``, report.json, and ``python3 -m
 ligand_timing.floorplan``, recorded in ``doc/floorplan.txt``). The density is
-the gate area over the bounding box.
+the gate area over the bounding box. Every outline is the same for tuned, whose
+wider varactor added 3.6 um2 of gate to the bank.
 
 .. list-table::
    :header-rows: 1
@@ -291,24 +337,25 @@ the gate area over the bounding box.
      - 17.6 %
    * - varactor_bank
      - 459.4
-     - 37.8
-     - 8.2 %
+     - 34.2
+     - 7.4 %
    * - delay_line
      - 1350.2
-     - 271.8
-     - 20.1 %
+     - 268.2
+     - 19.9 %
    * - line_pair
      - 2943.3
-     - 543.6
-     - 18.5 %
+     - 536.4
+     - 18.2 %
 
 One abutted stage, at its pitch of 13.26 um over the 11.09 um height of the
-line, covers 147.1 um2 and holds 30.2 um2 of gate, a density of 20.5 %.
-``line_pair`` is 457 um2 under its 3400 um2 budget.
+line, covers 147.1 um2 and holds 29.8 um2 of gate, a density of 20.3 %
+(30.2 um2 and 20.5 % for tuned). ``line_pair`` is 457 um2 under its 3400 um2
+budget.
 
-Magic extracts 322.8 fF of wiring in ``delay_line`` and 639.8 fF in
+Magic extracts 322.8 fF of wiring in ``delay_line`` and 639.6 fF in
 ``line_pair`` (signoff's wiring_fF). Of this, each CSIn output (mid1 to mid7)
-carries 4.8 fF and each stage output (st1 to st7) 4.9 to 5.2 fF, against 9.1
+carries 4.8 fF and each stage output (st1 to st7) 4.85 to 5.16 fF, against 9.1
 and 12.2 fF in the earlier layout (``make characterise``, recorded per net in
 ``ligand_timing/model/characterisation.json``).
 
@@ -321,10 +368,11 @@ and the bench drives inp and inn from ideal sources, so the 0.17 fF by which
 the wiring of inp exceeds that of inn does not enter. ``tests/test_systematic.py``
 holds the tt figure at 0.1 mV or less.
 
-The same runs give a nominal step at x = 0 of 1.41, 1.49 and 1.85 mV at tt, ss
-and ff. The lighter wiring raises the varactor's share of each node, so the
-tuned set's nominal ff step is already over the 1.8 mV budget that the worst
-ff sample must meet. The next sizing round starts from these figures.
+The same runs give a nominal step at x = 0 of 1.29, 1.40 and 1.70 mV at tt,
+ss and ff. On the tuned sizes they gave 1.41, 1.49 and 1.85 mV. The lighter
+wiring raises the varactor's share of each node, so the nominal ff step of
+tuned was already over the 1.8 mV budget that the worst ff sample must meet.
+The round of section 8 started from these figures.
 
 8. Round on the abutted pair
 ============================
@@ -336,8 +384,8 @@ run with 40 samples at each corner, and their figures are in
 ``doc/sizing_pair_round.csv`` (``python3 -m ligand_timing.model.study tuned
 tuned38 starved switched lean lowleak frugal frugal2 frugal3 --csv
 doc/sizing_pair_round.csv``). One set took about 3.5 minutes on seven cores.
-No set meets every budget, and the drawn set is still tuned. The results are
-summarised in the following table.
+No set meets every budget. The results are summarised in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +498,7 @@ either. The earlier layout also gave the switches a small share, because
 The window sigma is the largest sigma that keeps 7 x step - 3 x sigma at 6.5
 mV. The step is taken as range_mv / 7 of the tuned set at ss, so 7 x step is
 the sum of its seven nominal steps, as in the study's range figure. At the
-drawn varactor that sum is 10.86 mV, which allows 1.45 mV. The measured 1.10
+varactor of tuned that sum is 10.86 mV, which allows 1.45 mV. The measured 1.10
 mV already meets it, so the range needs no added area on the pair. The tuned
 set fails on the ff step instead, 2.01 mV worst of the samples. Holding that
 step at 1.8 mV takes every step down by 1.8 / 2.014 = 0.894, through a smaller
@@ -466,7 +514,7 @@ Both cases of the design review's finding N4 are given in the following table
 (same function, split of tuned and starved). The added gate area goes either
 to the starving devices alone or in equal parts to the starving devices and
 the switches. The pair area is the 2943 um2 of tuned plus the added gate of
-18 stages at the measured stage density of 20.5 % (``doc/floorplan.txt``).
+18 stages at the stage density of tuned, 20.5 % (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -513,6 +561,20 @@ sigma, which is well inside the spread of a sigma estimated from 40 samples,
 so the new sizes must be confirmed by their own run. Switch area is charged
 every cycle and raises the gain, so the starving devices are the cheaper place
 for the added area. No set was drawn or run for this split.
+
+8.2 Drawn set
+-------------
+
+Set tuned38 is drawn in place of tuned because of the step_mismatch row of
+the specification (2 mV at most, every sample). In the trim bench on the
+extracted block, which is not yet part of ``signoff run``, tuned gave a
+worst ff step of 2.016 mV over 40 mismatch samples, 0.016 mV over the row,
+where the step bench gave it 1.887 mV without mismatch. On the pair tuned38
+lowers the worst ff step to 1.82 mV and still meets the range budget with
+6.63 mV least, at a step ratio of 1.350. Both sets miss the power budgets by
+about the same amount (table of section 5). The block figures of tuned38 are
+given in ``doc/comparator.rst``, section 5. The trim bench has not been run
+on tuned38 yet.
 
 9. Reproduction
 ===============
