@@ -18,6 +18,7 @@ Offset trim of the OCTD comparator, one mismatch sample
 .param span   = 2m
 .param zoom   = 125u
 .param offset = 0
+.param rate   = 0
 
 .csparam half   = {vdd/2}
 .csparam top    = {0.9*vdd}
@@ -33,6 +34,7 @@ Offset trim of the OCTD comparator, one mismatch sample
 .csparam span   = {span}
 .csparam zoom   = {zoom}
 .csparam offset = {offset}
+.csparam rate   = {rate}
 
 * ---------------------------------------------------------------------------
 * Supplies, clock, inputs and words
@@ -275,7 +277,9 @@ end
 * and give both the ranges and the gains of both lines at x = 0 and 7.
 * The clock is the step bench's: a high phase twice the slower line at all
 * ones, a low phase of half the line and at least 100 ns. Words and inputs
-* change in the middle of the low phase.
+* change in the middle of the low phase. A rate above 0 (--at rate=52k)
+* clocks the staircase at that frequency with equal phases instead, for the
+* one comparison with 52 kHz; sign-off leaves it at 0.
 setplot const
 compose stair_plus values 1 2 3 4 5 6 7 7 7 0 0
 compose stair_minus values 1 2 3 4 5 6 7 0 0 7 7
@@ -285,6 +289,11 @@ let stair_level[10] = input
 let high = 2 * slower
 let low = max(slower / 2, 100n)
 let period = high + low
+if rate > 0
+  let period = 1 / rate
+  let high = period / 2
+  let low = period / 2
+end
 let pulse_width = high - edge
 let finish = lead + 11 * period
 

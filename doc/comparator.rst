@@ -320,3 +320,187 @@ With the decision bench's transient cut to end 0.5 us after the second
 rising edge, before the ss line crosses, ``signoff sim`` voided the ss run
 ("Error: a line output did not cross VDD/2") and reported the decision row
 as not measured.
+
+8. Trim bench
+=============
+
+The trim bench (``benches/trim.sp`` with ``benches/trim_post.py``) runs
+once for each mismatch sample, 40 samples at each of tt, ss and ff in
+``signoff run``. It calibrates the sample by the binary search of the plan:
+with both inputs at VDD/2 and both words at all ones, conversion 0 decides
+which line is slower, and three more conversions clear 4, 2 and 1 further
+bits of that line, setting them again where the decision flips. The search
+runs in the control script as separate short transients. Five more
+conversions then bisect the phase detector's trip point at the calibrated
+words, and one transient on the step bench's clock takes a staircase of
+eleven conversions: both words cleared together to x = 1 to 7, then each
+line at x = 7 with the other at all ones, at 0 and +1 mV. Every decision is
+read 10 ns before the falling edge and 10 ns before the next rising edge,
+and a decision that changed voids the sample.
+
+The figures of a sample are defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - step_mv
+     - largest of the 14 steps of both lines; the gain of a line at x = 0 and 7 comes from the range conversions
+   * - next_step_mv
+     - step that the next bit of the slower line would make at the calibrated x (6 to 7 at x = 7)
+   * - range_plus_mv, range_minus_mv
+     - input at which the decision flips with that line at x = 7 and the other at all ones, as the line-output delay difference at 0 mV over the gain there, plus the sample's detector offset
+   * - range_mv
+     - the smaller of both ranges
+   * - residual_steps
+     - detector trip point at the calibrated words over next_step_mv
+   * - detector_offset_mv
+     - detector trip point less the line-output trip point at the calibrated words, applied with the gain at x = 7
+
+The post script replays the calibration from the recorded decisions and
+fails the sample on a missing or garbled line, a changed decision, a trip
+point that the bisection did not bracket, or a range whose sign disagrees
+with the detector's own decision. Its arithmetic is held by
+``tests/test_trim_post.py``, which includes a sample set whose range_mv
+passes while one direction misses, and a largest step at bit 5 of the faster
+line.
+
+The trim figures of the drawn set (tuned38) are given in the following
+table (``signoff run signoff/octd_comparator.toml``, spec/values.csv, 40
+samples at each corner, seeds set by signoff). A range is the mean less
+three sigma of the samples, and a step or residual the worst sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - step_mismatch, trim.step_mv (mV)
+     - 1.482
+     - 1.758
+     - 1.856
+     - 2 at most
+   * - range, trim.range_mv (mV)
+     - 7.18
+     - 7.70
+     - 9.73
+     - 6 at least
+   * - range_plus, trim.range_plus_mv (mV)
+     - 6.77
+     - 7.23
+     - 9.51
+     - 6 at least
+   * - range_minus, trim.range_minus_mv (mV)
+     - 6.93
+     - 7.51
+     - 9.64
+     - 6 at least
+   * - residual, trim.residual_steps
+     - 0.955
+     - 0.977
+     - 0.862
+     - 1 at most
+
+Every trim row is met. The tightest are range_plus at tt, 0.77 mV over its
+row, and the residual, which reached 0.977 steps at ss. The residual of a
+sound sample can come close to one step, because the staircase step is
+about 1 % smaller than the shift of the trip point that the detector sees.
+The detector's own trip also moves with the words (about 0.15 ns at tt
+between x = 0 and 7), which limits the detector offset applied to the ranges
+to about 0.08 mV. With the earlier set tuned (varactor 4.2 um) the same
+bench gave a worst ff step of 2.016 mV and missed the step_mismatch row.
+
+``tests/test_trim_cases.py`` runs the bench on the extracted block at tt
+without mismatch. Both ranges agree within 5 % with a bisection of the
+phase detector's decision at the same words (``tests/cases/trim_bisect.sp``,
+12 conversions), and both trip points have the right sign. An injected
+input offset of +3 mV and -3 mV moves the two ranges by about 3 mV in
+opposite directions, and an offset a quarter step either side of the
+boundary between x = 2 and 3 ends the calibration on x = 2 and x = 3 with a
+residual under one step. In the bench's development on tuned the +3 mV
+case moved the ranges by -2.73 and +3.02 mV, where a bisection showed 3.00
+mV, because the gain at x = 7 falls between 0 and 3 mV of input.
+
+The model's varactor sizing by eqs. 7 and 8 finds no width that meets both
+budgets (``doc/delay_model.rst``, section 6). With the kit's varactor spread
+it chooses 3.590 um, against the 3.8 um drawn, with a step of 1.648 mV and a
+tt range of 6.662 mV. The drawn 3.8 um gives a nominal ff step of 1.726 mV in
+the step bench and 1.856 mV worst of the ff samples in the trim bench, and a
+tt range of 7.18 mV, so the model's width would give a smaller step and a
+range close to the 6.5 mV budget, in line with the bench.
+
+8.1 Trim at 52 kHz
+------------------
+
+The trim bench's staircase was compared once with the same conversions
+clocked at 52 kHz, outside ``signoff run``: ``signoff sim
+signoff/octd_comparator.toml trim --corner ff --samples 2 --at rate=0,52k``,
+where ``rate`` = 52k gives the staircase equal high and low phases of
+9.615 us in place of the short clock (0.135 us high, 0.1 us low). The
+calibration and trip-point conversions are single transients from an
+operating point that halt once the decision resolves, so they are the same
+in both runs, and only the staircase is clocked differently. Both runs used
+the ff largest step of 0.5 ns. The figures of the two ff samples are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sample 1, short clock
+     - sample 1, 52 kHz
+     - sample 2, short clock
+     - sample 2, 52 kHz
+   * - step_mv
+     - 1.77132
+     - 1.77103
+     - 1.79472
+     - 1.79488
+   * - next_step_mv
+     - 1.73452
+     - 1.73436
+     - 1.7433
+     - 1.7433
+   * - range_plus_mv
+     - 10.0671
+     - 10.0669
+     - 12.2653
+     - 12.2656
+   * - range_minus_mv
+     - 14.0954
+     - 14.0954
+     - 12.5911
+     - 12.5907
+   * - residual_steps
+     - 0.303476
+     - 0.303505
+     - 0.146637
+     - 0.146637
+
+No figure moved by more than 0.02 %, so the short clock does not change the
+trim figures at ff on these samples: the nodes that a long low phase could
+leak or settle further are reset by the clock in both cases. Each 52 kHz run
+took about 7 min of wall time, sharing the machine with the test suite,
+against under 30 s for the short clock. Only ff was compared, on two
+samples; tt and ss were not.
+
+8.2 Trim cost
+-------------
+
+One trim sample took 17.6 to 20.5 s of CPU at tt, 20.1 to 24.1 s at ss and
+17.6 to 18.0 s at ff, under the plan's 30 s at every corner. These are
+user plus system times of samples 1 to 3 at each corner, from the decks that
+``signoff run`` wrote for tuned38, rerun single-threaded three at a time on
+this machine (8 cores), in the way of section 7, and they carry the same
+spread of about a factor of 1.5 with the machine's load.
+
+The whole ``signoff run signoff/octd_comparator.toml`` with the trim bench
+(DRC, LVS and extraction of seven cells, the power, decision and step benches
+at three corners, 120 trim samples and five planted faults) took 4 min 12 s
+of wall time and 29 min 17 s of CPU (user plus system, ``/usr/bin/time``)
+on this machine's 8 cores, with the verdict SIGNOFF PASS. The time on two
+cores is given with the CI run below.

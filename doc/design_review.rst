@@ -31,9 +31,10 @@ the project, unless the row names the run that gave them.
      - high
      - The range of a line is the input at which the decision flips with that
        line at x = 7 and the other at all ones; range_mv is the smaller line.
-     - Step 5 (trim bench): a schematic trim test with +3 mV and -3 mV
-       injected, in which each line's range moves by the offset in opposite
-       directions.
+     - The trim bench's range rows in ``signoff run`` (``doc/comparator.rst``,
+       section 8), and ``tests/test_trim_cases.py``, which injects +3 mV and
+       -3 mV on the extracted block at tt and holds each line's range moving
+       by the offset in opposite directions.
    * - R2
      - An offset sigma of 1.2 mV leaves no step that meets both eq. 8 at tt
        and the 2 mV row at ff.
@@ -46,8 +47,8 @@ the project, unless the row names the run that gave them.
        and ``tests/test_compare.py``, which holds the model's line delay,
        gain and step to the extracted pair at tt within 10 %
        (``doc/model_vs_ngspice.csv`` at every corner). No set meets every
-       budget. The drawn set's worst ff step is 2.01 mV against 1.8 mV
-       (``misses:sizing_range_budget_ss``).
+       budget. The drawn set's (tuned38) worst ff step on the pair is 1.82 mV
+       against the plan's 1.8 mV (``misses:sizing_range_budget_ss``).
    * - R3
      - The hold latch powers up metastable and resolves in about 40 ns, so a
        single-edge bench can see no decision edge on a sound design.
@@ -65,8 +66,11 @@ the project, unless the row names the run that gave them.
      - high
      - residual_steps is the phase detector trip point at the final words
        divided by the next step.
-     - Step 5: the delay-method against detector-bisection comparison and a
-       trim test with an offset a quarter step either side of a boundary.
+     - The residual row of the trim bench in ``signoff run``, which reads
+       the detector trip point by bisection at every sample, and
+       ``tests/test_trim_cases.py``: the delay method against a bisection of
+       the detector's decision, and an offset a quarter step either side of
+       the boundary between x = 2 and 3.
    * - R5
      - A fixed 0.5 V common mode raised the ff step at 0.95 V over the 2 mV
        row. The review's run is not recorded, so the step it gave is not
@@ -101,8 +105,8 @@ the project, unless the row names the run that gave them.
      - Step 2, built: ``ligand_timing/model/delay.py`` reports eq. 7's
        margin as written and sizes by the step's spread and eq. 8, and
        ``tests/test_model.py`` evaluates both forms and the budget edges.
-       Step 5: the check of a written size against the step and trim
-       benches.
+       The model's width (3.590 um) is compared with the drawn 3.8 um and
+       with the step and trim benches in ``doc/comparator.rst``, section 8.
    * - R9
      - The 0.42 by 1.5 um switches set an offset floor near 1.1 mV that
        larger starving devices can't pass.
@@ -131,8 +135,9 @@ the project, unless the row names the run that gave them.
 =============================
 
 Two further cases were found by reading the plan and the specification. Both
-hold for the plan. C1 is covered by the decision bench, and C2 stays listed
-on ``signoff/pending`` as a ``misses:`` row until the trim bench covers it. The rule that each adds to its part is stated below.
+hold for the plan. C1 is covered by the decision bench, the trim bench and a
+cell test, and C2 by the trim bench. The rule that each adds to its part is
+stated below.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +163,8 @@ on ``signoff/pending`` as a ``misses:`` row until the trim bench covers it. The 
        hold_latch_unclocked (clock gates on qn alone) is not seen by the
        bench. ``tests/test_phase_detector.py`` resets the detector's inputs
        30 ns apart and catches it, and that test is the fault's check. The
-       trim bench is to read out the same way.
+       trim bench reads every decision before the falling edge and before the
+       next rising edge, and a changed decision voids the sample.
    * - C2
      - range_mv taken as the line delay difference over the gain leaves out
        the phase detector's own offset. At ff a detector skew sigma of
@@ -168,8 +174,9 @@ on ``signoff/pending`` as a ``misses:`` row until the trim bench covers it. The 
      - Each sample's detector offset (detector trip point less line-output
        trip point at the final words, applied with the gain at x = 7) is
        included in the range of both lines.
-     - The trim bench's range, with the detector offset per sample
-       (``misses:range_detector_offset``).
+     - The range, range_plus and range_minus rows of the trim bench in
+       ``signoff run``, where each sample's detector offset enters both
+       ranges (``doc/comparator.rst``, section 8).
 
 3. Findings of the review of steps 3 to 5
 =========================================
@@ -178,9 +185,8 @@ The plan for steps 3 to 5 (abutting rows under an area budget, a clocked hold
 latch, a range that includes the detector offset, the trim bench and its run
 cost) was reviewed after steps 1 and 2 were built. Its five findings are
 listed in the following table, in the form of section 1, with the fixes of the
-ligand-timing architecture, sections 5.1, 6 and 6.1. N3 and N4 are covered,
-N2 in part. The others are not covered yet, and each stays named as such in this
-table until the work in its row has landed.
+ligand-timing architecture, sections 5.1, 6 and 6.1. N1, N2, N3 and N5 are
+covered, and N4 in part.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +208,9 @@ table until the work in its row has landed.
      - The trim bench prints range_plus_mv and range_minus_mv, and the locked
        limits hold each at 6 mV or more with the 3sigma statistic, over 40
        samples at every corner. The row on range_mv stays.
-     - Not covered yet. Step 5 (trim bench): the range_plus and range_minus
-       rows in ``signoff run``, and a test of the bench's figure arithmetic
-       on a hand-made sample set whose range_mv passes while one direction
-       misses.
+     - The range_plus and range_minus rows of the trim bench in
+       ``signoff run``, and ``tests/test_trim_post.py``, whose hand-made
+       sample set passes on range_mv while one direction misses.
    * - N2
      - A decision or trim transient that holds a conversion of the opposite
        sign and a read-out before the next rising edge spans two 52 kHz
@@ -219,11 +224,13 @@ table until the work in its row has landed.
        varactor fault applied, and take their conversions as a staircase of
        words and inputs in one transient. One ff trim sample is compared
        once with a 52 kHz run, outside CI.
-     - In part. The step bench runs per-corner clock phases and the 52 kHz
-       benches coarser steps held against a tenth of them, and every bench
-       run takes 7 to 19 s of CPU (``doc/comparator.rst``, section 7). Not
-       covered yet: the trim bench and its CPU time of one sample at each
-       corner, and a whole ``signoff run`` with it on 2 and 8 cores.
+     - The step bench runs per-corner clock phases and the 52 kHz benches
+       coarser steps held against a tenth of them, with every bench run
+       under 21 s of CPU (``doc/comparator.rst``, section 7). One trim
+       sample takes 17.6 to 24.1 s of CPU at the three corners, two ff
+       samples clocked at 52 kHz moved no trim figure by more than 0.02 %,
+       and the whole ``signoff run`` times are given with them
+       (``doc/comparator.rst``, sections 8.1 and 8.2).
    * - N3
      - The chosen sizes spend the power budgets. The ff leakage of the tuned
        set is 44.2 nW (``doc/sizing_results.csv``), but the charge of the
@@ -238,8 +245,8 @@ table until the work in its row has landed.
        saved on the switched nodes (short nfet switches, a varactor scaled
        with its node, shorter wiring).
      - The power figures of the sizing round on the pair (``doc/sizing.rst``,
-       section 8), and the power row at every corner on the block: 85.7,
-       73.8 and 144.4 nW at tt, ss and ff. The row is met and the plan's
+       section 8), and the power row at every corner on the block of the
+       drawn set tuned38: 83.2, 73.0 and 142.8 nW at tt, ss and ff. The row is met and the plan's
        budgets of 28 and 100 nW are missed (``misses:sizing_range_budget_ss``).
    * - N4
      - The window needs less ss offset at the same step ratio
@@ -268,6 +275,6 @@ table until the work in its row has landed.
      - trim.step_mv is the largest of the sample's 14 steps, from a staircase
        of words in one transient with the gain at x = 0 and x = 7. The next
        step stays a figure of its own for the residual.
-     - Not covered yet. Step 5 (trim bench): a test of the bench's figure
-       arithmetic in which the largest step is at bit 5 of the faster line,
-       and the step_mismatch row in ``signoff run``.
+     - The step_mismatch row of the trim bench in ``signoff run``, and
+       ``tests/test_trim_post.py``, in which the largest step is at bit 5 of
+       the faster line.

@@ -567,14 +567,13 @@ for the added area. No set was drawn or run for this split.
 
 Set tuned38 is drawn in place of tuned because of the step_mismatch row of
 the specification (2 mV at most, every sample). In the trim bench on the
-extracted block, which is not yet part of ``signoff run``, tuned gave a
-worst ff step of 2.016 mV over 40 mismatch samples, 0.016 mV over the row,
-where the step bench gave it 1.887 mV without mismatch. On the pair tuned38
-lowers the worst ff step to 1.82 mV and still meets the range budget with
-6.63 mV least, at a step ratio of 1.350. Both sets miss the power budgets by
-about the same amount (table of section 5). The block figures of tuned38 are
-given in ``doc/comparator.rst``, section 5. The trim bench has not been run
-on tuned38 yet.
+extracted block, tuned gave a worst ff step of 2.016 mV over 40 mismatch
+samples, 0.016 mV over the row, where the step bench gave it 1.887 mV
+without mismatch. On the pair tuned38 lowers the worst ff step to 1.82 mV and
+still meets the range budget with 6.63 mV least, at a step ratio of 1.350.
+Both sets miss the power budgets by about the same amount (table of section
+5). In ``signoff run`` on tuned38 the trim bench gives a worst step of 1.856
+mV at ff and every trim row is met (``doc/comparator.rst``, section 8).
 
 9. Reproduction
 ===============
