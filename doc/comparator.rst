@@ -502,5 +502,9 @@ The whole ``signoff run signoff/octd_comparator.toml`` with the trim bench
 (DRC, LVS and extraction of seven cells, the power, decision and step benches
 at three corners, 120 trim samples and five planted faults) took 4 min 12 s
 of wall time and 29 min 17 s of CPU (user plus system, ``/usr/bin/time``)
-on this machine's 8 cores, with the verdict SIGNOFF PASS. The time on two
-cores is given with the CI run below.
+on this machine's 8 cores, with the verdict SIGNOFF PASS. On two cores
+(``.ci/run`` on a fresh clone under ``taskset -c 0,1`` with an empty HOME,
+commit c4e8e70) the spec group took 901 s and the faults 42 s, the whole
+``.ci/run`` with installation, build, extraction and the test suite (2 min
+47 s) took 18 min 42 s of wall time and 34 min 36 s of CPU, and the verdict
+was SIGNOFF PASS, within the 60 minutes that CI allows.
