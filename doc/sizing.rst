@@ -575,6 +575,17 @@ Both sets miss the power budgets by about the same amount (table of section
 5). In ``signoff run`` on tuned38 the trim bench gives a worst step of 1.856
 mV at ff and every trim row is met (``doc/comparator.rst``, section 8).
 
+The pair of tuned38 draws 131.2 nW at ff and 70 C in this round (44.2 nW of
+leakage and 87.0 nW of switching), over a bound of 120 nW for the pair,
+which would leave 30 nW for the phase detector and the block wiring under the
+specification's 150 nW. The block still meets the power row, with 142.8 nW at
+ff (``doc/comparator.rst``, section 5), a margin of 7.2 nW. The sets of this
+round that draw less at ff (lean, frugal, frugal2 and frugal3, 94.5 to 97.3
+nW) all miss the step ratio and the ff step, and the pfet switches of L =
+1.5 um that halve the leakage (lowleak) raise the switching to 118.6 nW, so
+no set tried holds the pair under 120 nW with the other budgets. The miss is
+listed in ``misses:sizing_range_budget_ss``.
+
 9. Reproduction
 ===============
 
