@@ -28,25 +28,24 @@ class TrimError(Exception):
 
 
 @dataclass(frozen=True)
-class Conversion:
+class Timing:
+    """Words, input level and line delays of one conversion."""
     plus: int
     minus: int
     level: float
     plus_delay: float
     minus_delay: float
     difference: float
+
+
+@dataclass(frozen=True)
+class Conversion(Timing):
     high: float
     low: float
 
 
 @dataclass(frozen=True)
-class StairConversion:
-    plus: int
-    minus: int
-    level: float
-    plus_delay: float
-    minus_delay: float
-    difference: float
+class StairConversion(Timing):
     settled_high: float
     settled_low: float
     held_high: float
