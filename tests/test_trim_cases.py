@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
 # test_trim_cases.py   Trim bench on the extracted block at tt
 # ---------------------------------------------------------------------------
-import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from ligand_timing.corners import corners, model_library
+from ligand_timing.model.line_pair import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/octd_comparator.toml"
@@ -41,10 +42,8 @@ def trim(offsets):
     return [found[round(value * 1e6)] for value in offsets]
 
 
-def bisect(plus, minus, low, high, folder):
-    """Detector trip point (V) with the words at plus and minus cleared bits."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+def bisect_deck(plus, minus, low, high):
+    """Deck that bisects the detector trip point with the words at plus and minus cleared bits."""
     if not EXTRACTED.is_file():
         pytest.fail(f"no extracted block at {EXTRACTED}; run make extract")
     process, vdd, temp = corners()["tt"]
@@ -56,19 +55,21 @@ def bisect(plus, minus, low, high, folder):
                 body[index] = f".param {name} = {value}"
     deck = [f"* trip point bisection, plus at {plus}, minus at {minus}", f".lib {model_library()} {process}",
             f".temp {temp}", f".param vdd = {vdd}", f".include {EXTRACTED}", *body]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "bisect.sp").write_text("\n".join(deck) + "\n")
-    return subprocess.Popen(["ngspice", "-b", "bisect.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
+    return "\n".join(deck) + "\n"
 
 
-def trip_of(process):
-    output, _ = process.communicate(timeout=RUN_LIMIT)
-    match = re.search(rf"^bisect trip ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", output, re.MULTILINE)
-    assert match, output[-3000:]
-    return float(match.group(1))
+def trips(*searches):
+    """Detector trip points (V), one ngspice run for each (plus, minus, low, high), two at a time."""
+    decks = [bisect_deck(*search) for search in searches]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = list(pool.map(lambda item: simulate(item[1], f"bisect{item[0]}", limit=RUN_LIMIT), enumerate(decks)))
+    found = []
+    for output in outputs:
+        assert not re.search(r"^bisect undecided", output, re.MULTILINE), output[-3000:]
+        match = re.search(rf"^bisect trip ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", output, re.MULTILINE)
+        assert match, output[-3000:]
+        found.append(float(match.group(1)))
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -79,10 +80,8 @@ def nominal():
 # ---------------------------------------------------------------------------
 # Range against a bisection of the decision
 # ---------------------------------------------------------------------------
-def test_ranges_match_a_bisection_of_the_decision(nominal, tmp_path):
-    plus = bisect(7, 0, 0, "20m", tmp_path / "plus")
-    minus = bisect(0, 7, "-20m", 0, tmp_path / "minus")
-    plus_trip, minus_trip = trip_of(plus), trip_of(minus)
+def test_ranges_match_a_bisection_of_the_decision(nominal):
+    plus_trip, minus_trip = trips((7, 0, 0, "20m"), (0, 7, "-20m", 0))
 
     # VCDL+ cleared is faster, so it takes a positive input to bring the
     # decision round, and the other way for VCDL-

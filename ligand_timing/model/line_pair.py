@@ -319,8 +319,8 @@ class Job:
         return None if self.sample is None else SEED_BASE + self.sample
 
 
-def simulate(text, label, keep=None):
-    """ngspice on one deck in a folder of its own; returns what it printed."""
+def simulate(text, label, keep=None, limit=RUN_LIMIT):
+    """ngspice on one deck in a folder of its own, guarded by limit (s); returns what it printed."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RunError("ngspice is not on PATH")
@@ -333,9 +333,9 @@ def simulate(text, label, keep=None):
         env = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run([ngspice, "-b", path.name], capture_output=True, text=True,
-                                    cwd=folder, env=env, timeout=RUN_LIMIT)
+                                    cwd=folder, env=env, timeout=limit)
         except subprocess.TimeoutExpired as error:
-            raise RunError(f"{label}: ngspice ran past the guard of {RUN_LIMIT} s") from error
+            raise RunError(f"{label}: ngspice ran past the guard of {limit} s") from error
         output = result.stdout + result.stderr
         (folder / f"{label}.log").write_text(output)
     if result.returncode != 0:

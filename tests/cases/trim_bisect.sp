@@ -14,6 +14,7 @@ Trip point bisection of the phase detector decision at fixed words
 .param offset = 0
 .csparam half = {vdd/2}
 .csparam top = {0.9*vdd}
+.csparam apart = {0.8*vdd}
 .csparam supply = {vdd}
 .csparam middle = {vdd/2}
 .csparam lead = {lead}
@@ -89,6 +90,9 @@ repeat $&rounds
   let l = v(outb)[last]
   let diff = pd - nd
   echo bisect $&level $&pd $&nd $&diff $&h $&l
+  if abs(h - l) < apart
+    echo bisect undecided at $&level
+  end
   if h > l
     let hi = level
   else
