@@ -8,6 +8,7 @@ Input-referred trim step of the OCTD comparator
 .param ramp   = 5n
 .param input  = 2m
 .param window = 5u
+.param refine = 1
 
 .csparam half   = {vdd/2}
 .csparam top    = {0.9*vdd}
@@ -18,6 +19,7 @@ Input-referred trim step of the OCTD comparator
 .csparam edge   = {edge}
 .csparam ramp   = {ramp}
 .csparam window = {window}
+.csparam refine = {refine}
 
 * ---------------------------------------------------------------------------
 * Supplies, clock, inputs and words
@@ -46,15 +48,16 @@ set num_threads=1
 * Corner and time step
 * ---------------------------------------------------------------------------
 * The corner is told by its temperature (tt 37 C, ss 0 C, ff 70 C), and the
-* largest step is the line pair runner's for that corner.
+* largest step is the line pair runner's for that corner. refine = 10 gives
+* the run at a tenth of it, against which the step is checked.
 op
 let celsius = v(celsius)
-let largest = 1n
+let largest = 1n / refine
 if celsius < 18.5
-  let largest = 4n
+  let largest = 4n / refine
 end
 if celsius > 53.5
-  let largest = 0.5n
+  let largest = 0.5n / refine
 end
 set largest = "$&largest"
 set celsius = "$&celsius"

@@ -19,6 +19,7 @@ Offset trim of the OCTD comparator, one mismatch sample
 .param zoom   = 125u
 .param offset = 0
 .param rate   = 0
+.param refine = 1
 
 .csparam half   = {vdd/2}
 .csparam top    = {0.9*vdd}
@@ -35,6 +36,7 @@ Offset trim of the OCTD comparator, one mismatch sample
 .csparam zoom   = {zoom}
 .csparam offset = {offset}
 .csparam rate   = {rate}
+.csparam refine = {refine}
 
 * ---------------------------------------------------------------------------
 * Supplies, clock, inputs and words
@@ -73,15 +75,16 @@ xdut vdd vss clk inp inn ap0 ap1 ap2 ap3 ap4 ap5 ap6 an0 an1 an2 an3 an4 an5 an6
 * Corner and time step
 * ---------------------------------------------------------------------------
 * The corner is told by its temperature (tt 37 C, ss 0 C, ff 70 C), and the
-* largest step is the line pair runner's for that corner.
+* largest step is the line pair runner's for that corner. refine = 10 gives
+* the run at a tenth of it, against which the step is checked.
 op
 let celsius = v(celsius)
-let largest = 1n
+let largest = 1n / refine
 if celsius < 18.5
-  let largest = 4n
+  let largest = 4n / refine
 end
 if celsius > 53.5
-  let largest = 0.5n
+  let largest = 0.5n / refine
 end
 set largest = "$&largest"
 echo trim supply $&supply
