@@ -251,7 +251,7 @@ with those of tuned beside them.
 No set meets every budget, and tuned38 misses the ff step budget by 0.02 mV
 and both power budgets. Its offset sigma on the pair is 0.88, 1.19 and
 0.98 mV at tt, ss and ff, and its worst offset of the samples is 3.17 mV
-(ss). These misses are listed as ``misses:sizing_range_budget_ss`` in
+(ss). These misses are listed as ``misses:sizing_power_step_budgets`` in
 ``signoff/pending``.
 
 The second round had chosen tuned, because on the earlier layout it missed
@@ -584,7 +584,7 @@ round that draw less at ff (lean, frugal, frugal2 and frugal3, 94.5 to 97.3
 nW) all miss the step ratio and the ff step, and the pfet switches of L =
 1.5 um that halve the leakage (lowleak) raise the switching to 118.6 nW, so
 no set tried holds the pair under 120 nW with the other budgets. The miss is
-listed in ``misses:sizing_range_budget_ss``.
+listed in ``misses:sizing_power_step_budgets``.
 
 9. Reproduction
 ===============

@@ -7,7 +7,7 @@ import pytest
 
 from ligand_timing.model import line_pair
 from ligand_timing.model.line_pair import (GAIN_INPUT, Job, PairRun, RunError, Setting, parse, parse_power,
-                                           pick_steps, staircase)
+                                           pick_steps, staircase, sweep)
 
 CASE = Path(__file__).parent / "cases" / "line_pair_ff.txt"
 LEAKAGE = Path(__file__).parent / "cases" / "line_pair_leakage.txt"
@@ -162,6 +162,37 @@ def test_staircase_needs_both_gain_settings():
     del run.delays[Setting(7, 7, GAIN_INPUT).name]
     with pytest.raises(KeyError):
         run.line_steps("plus")
+
+
+# ---------------------------------------------------------------------------
+# Sweep of VCDL+, on made-up delays
+# ---------------------------------------------------------------------------
+def sweep_run(plus_steps, plus_gains):
+    """Delays of a made-up sweep: VCDL+ has gain plus_gains[x] at x, VCDL- none."""
+    delays = {}
+    for setting in sweep():
+        x = setting.plus
+        gain = plus_gains[x] if setting.input else 0.0
+        delays[setting.name] = (100e-9 - sum(plus_steps[:x]) + gain * setting.input, 100e-9)
+    return PairRun("tt", None, delays)
+
+
+RISING  = [1e-6 * (1 + 0.1 * x) for x in range(7)]
+FALLING = RISING[::-1]
+
+
+@pytest.mark.parametrize("gains", [RISING, FALLING])
+def test_step_referred_through_the_gain_at_its_own_word(gains):
+    run = sweep_run([1e-9] * 7, gains)
+    assert run.gain(4) == pytest.approx(gains[4])
+    assert run.steps() == pytest.approx([1e-9 / gain for gain in gains])
+
+
+@pytest.mark.parametrize("gains, largest, smallest", [(RISING, 0, 6), (FALLING, 6, 0)])
+def test_equal_delay_steps_picked_by_their_gain(gains, largest, smallest):
+    (x_big, big), (x_small, small) = pick_steps(sweep_run([1e-9] * 7, gains).steps())
+    assert (x_big, x_small) == (largest, smallest)
+    assert big / small == pytest.approx(1.6)
 
 
 # ---------------------------------------------------------------------------

@@ -89,7 +89,7 @@ def test_drawn_set_is_in_the_table():
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="on the pair tuned38 has a worst ff step of 1.82 mV over 40 samples against 1.8 mV, and "
                           "draws 78.25 nW at tt and 131.2 nW at ff against 28 and 100 nW "
-                          "(doc/sizing_pair_round.csv), listed as misses:sizing_range_budget_ss in signoff/pending")
+                          "(doc/sizing_pair_round.csv), listed as misses:sizing_power_step_budgets in signoff/pending")
 def test_drawn_set_meets_every_budget():
     from ligand_timing.model import study
     name, rows = drawn_rows()

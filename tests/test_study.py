@@ -63,6 +63,16 @@ def test_unphysical_figure_is_a_miss(corner, changes):
     assert any(corner in miss for miss in misses)
 
 
+# a zero is a miss as well, since no figure judged here can be zero on a sound set
+@pytest.mark.parametrize("corner, key", [
+    ("tt", "power_nw"), ("ff", "power_nw"), ("ff", "leakage_nw"), ("ff", "step_ff_worst_mv"),
+    ("ff", "step_ratio"), ("ss", "line_delay_ns"), ("ss", "pair_area_um2"),
+])
+def test_zero_figure_is_a_miss(corner, key):
+    misses = study.verdict(rows(**{corner: {key: 0.0}}))
+    assert any(miss.startswith(f"{corner} {key} is 0.0") for miss in misses)
+
+
 def test_missing_corner_raises():
     with pytest.raises(KeyError):
         study.verdict(rows()[:2])
@@ -100,35 +110,48 @@ def test_table_names_its_generator(tmp_path):
 # ---------------------------------------------------------------------------
 # Figures of one set, from made-up runs
 # ---------------------------------------------------------------------------
-def nominal_run(corner, steps_ns, gain=1e-6):
-    """Settings of the nominal sweep; each cleared bit speeds VCDL+ by its step."""
+def nominal_run(corner, steps_ns, gains=None):
+    """Settings of the nominal sweep; each cleared bit speeds VCDL+ by its
+    step, and the gain at x is gains[x] (1 ns/mV where none are given)."""
+    gains = gains or [1e-6] * 7
     delays = {}
     for setting in sweep():
+        gain = gains[setting.plus] if setting.input else 0.0
         plus = 100e-9 - sum(steps_ns[:setting.plus]) * 1e-9 + gain * setting.input / 2
         delays[setting.name] = (plus, 100e-9 - gain * setting.input / 2)
     return PairRun(corner, None, delays, {"low": 1e-9, "high": 3e-9})
 
 
-def offset_run(corner, sample, offset, gain=1e-6):
-    """A sample whose lines differ by gain x offset at all ones."""
+FF_PLUS  = [1.0] * 5 + [1.2, 1.0]
+FF_MINUS = [1.1] * 7
+
+
+def offset_run(corner, sample, offset, gain=1e-6, plus_steps=FF_PLUS, minus_steps=FF_MINUS):
+    """A sample whose lines differ by gain x offset at all ones; at ff each
+    line sheds its own steps (ns) in the staircase."""
     delays = {Setting().name: (100e-9 + gain * offset, 100e-9),
               Setting(0, 0, GAIN_INPUT).name: (100e-9 + gain * (offset + GAIN_INPUT), 100e-9)}
     if corner == "ff":
         delays = {}
         for setting in staircase():
             shift = gain * (offset + setting.input) / 2
-            plus = sum(([1.0] * 5 + [1.2, 1.0])[:setting.plus]) * 1e-9
-            delays[setting.name] = (100e-9 - plus + shift, 100e-9 - 1.1e-9 * setting.minus - shift)
+            plus = sum(plus_steps[:setting.plus]) * 1e-9
+            minus = sum(minus_steps[:setting.minus]) * 1e-9
+            delays[setting.name] = (100e-9 - plus + shift, 100e-9 - minus - shift)
     return PairRun(corner, sample, delays)
 
 
-def summary(steps_tt, steps_ss):
-    nominal = {("tt", None): nominal_run("tt", steps_tt), ("ss", None): nominal_run("ss", steps_ss),
-               ("ff", None): nominal_run("ff", [1.0] * 7)}
+def summary(steps_tt, steps_ss, tt_gains=None, ff_steps=None, ff_samples=None):
+    """Rows by corner; ff_samples, where given, are the (plus, minus) steps of each ff sample."""
+    nominal = {("tt", None): nominal_run("tt", steps_tt, tt_gains), ("ss", None): nominal_run("ss", steps_ss),
+               ("ff", None): nominal_run("ff", ff_steps or [1.0] * 7)}
     mismatch = {}
     for corner in ("tt", "ss", "ff"):
         for sample, offset in enumerate((1e-3, -3e-3)):
             mismatch[(corner, sample)] = offset_run(corner, sample, offset)
+    for sample, (plus, minus) in enumerate(ff_samples or []):
+        mismatch[("ff", sample)] = offset_run("ff", sample, (1e-3, -3e-3)[sample], plus_steps=plus,
+                                              minus_steps=minus)
     return {row["corner"]: row for row in study.summarise("tuned", 10e-6, nominal, mismatch, 2,
                                                           {"tt": 20e-9, "ff": 80e-9}, 3000.0)}
 
@@ -154,6 +177,49 @@ def test_ff_worst_step_over_both_lines():
     # VCDL+ steps 1.0 ns but 1.2 ns at bit 5, VCDL- 1.1 ns, gain 1 ns/mV
     ff = summary([1.0] * 7, [1.0] * 7)["ff"]
     assert ff["step_ff_worst_mv"] == pytest.approx(1.2)
+
+
+def test_steps_referred_through_the_gain_at_their_own_word():
+    # tt steps 1 ns each, gain rising from 1.0 to 1.6 ns/mV, so the last step is 0.625 mV
+    gains = [1e-6 * (1 + 0.1 * x) for x in range(7)]
+    tt = summary([1.0] * 7, [1.0] * 7, tt_gains=gains)["tt"]
+    assert (tt["step_max_x"], tt["step_max_mv"]) == (0, pytest.approx(1.0))
+    assert (tt["step_min_x"], tt["step_min_mv"]) == (6, pytest.approx(0.625))
+    assert tt["range_mv"] == pytest.approx(sum(1 / (1 + 0.1 * x) for x in range(7)))
+    assert tt["step_ratio"] == pytest.approx(1.6)
+
+
+# the 1.4 ns step sits on either line of either sample, and the other sample's
+# worst (1.25 ns) on the other line
+@pytest.mark.parametrize("line, sample", [("plus", 0), ("plus", 1), ("minus", 0), ("minus", 1)])
+def test_ff_worst_step_of_any_line_and_sample(line, sample):
+    worst, lesser = [1.0] * 3 + [1.4] + [1.0] * 3, [1.0] * 6 + [1.25]
+    flat = [1.0] * 7
+    held = (worst, flat) if line == "plus" else (flat, worst)
+    other = (flat, lesser) if line == "plus" else (lesser, flat)
+    samples = [held, other] if sample == 0 else [other, held]
+    ff = summary([1.0] * 7, [1.0] * 7, ff_samples=samples)["ff"]
+    assert ff["step_ff_worst_mv"] == pytest.approx(1.4)
+
+
+def test_ff_step_sigma_by_hand():
+    # the nominal ff sweep peaks at bit 5, where the samples' VCDL+ steps are
+    # 1.2 and 1.6 ns at 1 ns/mV; every other step is equal across samples
+    ff_steps = [1.0] * 5 + [1.5, 1.0]
+    samples = [([1.0] * 5 + [1.2, 1.0], [1.1] * 7), ([1.0] * 5 + [1.6, 1.0], [1.1] * 7)]
+    ff = summary([1.0] * 7, [1.0] * 7, ff_steps=ff_steps, ff_samples=samples)["ff"]
+    assert ff["step_ff_sigma_mv"] == pytest.approx(0.4 / 2 ** 0.5)
+    assert ff["step_ff_worst_mv"] == pytest.approx(1.6)
+
+
+def test_zero_step_fails_the_set():
+    with pytest.raises(ZeroDivisionError):
+        summary([1.0] * 6 + [0.0], [1.0] * 7)
+
+
+def test_reversed_step_is_a_miss():
+    rows = list(summary([1.0] * 6 + [-0.5], [1.0] * 7).values())
+    assert any(miss.startswith("ff step_ratio is") for miss in study.verdict(rows))
 
 
 # ---------------------------------------------------------------------------
