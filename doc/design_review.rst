@@ -48,7 +48,7 @@ the project, unless the row names the run that gave them.
        gain and step to the extracted pair at tt within 10 %
        (``doc/model_vs_ngspice.csv`` at every corner). No set meets every
        budget. The drawn set's (tuned38) worst ff step on the pair is 1.82 mV
-       against the plan's 1.8 mV (``misses:sizing_range_budget_ss``).
+       against the plan's 1.8 mV (``misses:sizing_power_step_budgets``).
    * - R3
      - The hold latch powers up metastable and resolves in about 40 ns, so a
        single-edge bench can see no decision edge on a sound design.
@@ -246,8 +246,9 @@ covered, and N4 in part.
        with its node, shorter wiring).
      - The power figures of the sizing round on the pair (``doc/sizing.rst``,
        section 8), and the power row at every corner on the block of the
-       drawn set tuned38: 83.2, 73.0 and 142.8 nW at tt, ss and ff. The row is met and the plan's
-       budgets of 28 and 100 nW are missed (``misses:sizing_range_budget_ss``).
+       drawn set tuned38: 83.2, 73.0 and 142.8 nW at tt, ss and ff. The row
+       is met and the plan's budgets of 28 and 100 nW are missed
+       (``misses:sizing_power_step_budgets``).
    * - N4
      - The window needs less ss offset at the same step ratio
        (``doc/sizing.rst``, section 5), so more starving area and perhaps more
@@ -278,3 +279,136 @@ covered, and N4 in part.
      - The step_mismatch row of the trim bench in ``signoff run``, and
        ``tests/test_trim_post.py``, in which the largest step is at bit 5 of
        the faster line.
+
+4. Findings of the review of the crossing plan
+==============================================
+
+The extracted block was run at the kit's skewed corners and temperature ends
+after it was signed off at tt, ss and ff (ligand-timing architecture, section
+5.2), and the plan for the crossing study and the sizing round after it was
+reviewed. Its five findings are listed in the following table, in the form of
+section 1. X3 is covered by the crossing study of step 6. X2, X4 and X5 are
+covered in part by that study, and their remaining parts and the whole of X1
+are pending until the sizing round of step 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A corner kept for one row also runs every row that names no corners.
+       If every kept crossing ran the 40-sample trim rows at three supplies,
+       nine corners would add about 65 minutes on 2 cores to a run of about
+       22, well past the hour of CI. The locked trim rows name their corners,
+       so an added corner alone runs only the power, decision and step
+       benches (about 45 core-seconds), but a trim row of the project's own
+       at a skewed corner costs about 800 core-seconds.
+     - medium
+     - One corner is kept for each failing mechanism, at the supply and
+       temperature where it is worst, and at most three trim rows of the
+       project's own are placed at skewed corners. The whole run on 2 cores
+       is timed whenever a corner is added.
+     - Pending. Will be covered by the corners kept in the sign-off
+       configuration and the timed 2-core run of the sizing round for the
+       crossings (step 7).
+   * - X2
+     - In this kit fs is the corner of the fast pfet and the slow nfet. An
+       off pfet_01v8_lvt of 2 by 1 um leaks 6.5 nA at fs and 70 C against
+       2.6 nA at ff, and the nfets leak far less. The 170 nW that the block
+       gains between fs at 0 C and at 70 C is therefore pfet leakage (M1p in
+       reset, M2p after a conversion), which the narrower or stacked nfet
+       switch of the plan would not reduce.
+     - high
+     - The off pfets are named as the source. Every device current at fs
+       and 70 C is printed in both static states, and longer, narrower or
+       stacked pfets are compared for leakage, offset, the sf step and the ss
+       line delay.
+     - In part. The leakage breakdown of the crossing study
+       (``doc/crossings.rst``) covers the device currents. The power rows at
+       the fs corner kept in sign-off are pending (step 7).
+   * - X3
+     - The varactor's delay change as a share of the line is CSIp's share of
+       the line times the varactor's share of CSIp. The starving pfet is
+       strongly on at fs and in weak inversion at sf, so CSIp's share alone
+       can give the measured 2.9 % against 1.0 %. The cause that the plan
+       tested, the part of the swing over which the varactor stays inverted,
+       predicts the opposite order, because the fs varactor stays inverted
+       over more of the swing. The plan's test could not tell the two apart.
+     - medium
+     - Every stage delay is split into its CSIn and CSIp halves, and the
+       varactor's delay change is reported as a share of the CSIp half,
+       beside a C-V sweep of one varactor and the next stage's trip point.
+     - The stage-split and C-V tables of the crossing study
+       (``doc/crossings.rst``).
+   * - X4
+     - A target of 1.6 for the step's spread (largest over smallest step
+       across the crossings) puts the largest step and the range both exactly
+       at the specification's limits. With the worst sample 0.1 mV above the
+       nominal step and an ss offset sigma of 0.99 mV, those limits allow a
+       spread of about 1.48, and the budgets of the plan allow 1.35.
+       Temperature alone moved the step by 1.59 at fs and 1.43 at sf between
+       0 C and 70 C, and the target left out the supply ends.
+     - medium
+     - The sizing round holds every row at every crossing, supply ends
+       included, which needs a spread of about 1.48 or less. It aims at 1.35
+       and treats the step's temperature dependence as a target of its own.
+     - In part. The step-spread table of the crossing study
+       (``doc/crossings.rst``) on tuned38. The same table on the sizes of
+       step 7 is pending.
+   * - X5
+     - No power case was planned at ff and 1.05 V. The block draws 142.8 nW
+       at ff and 70 C at 1.0 V, and at 1.05 V the switched part rises by
+       10 % and the leakage by more, which passes the specification's
+       150 nW. The paper's Table I sizing, taken whole, makes the pfet
+       switches wider than the 12 um starving pfet, which multiplies the
+       off-pfet width and the ff leakage by about six.
+     - high
+     - The power budget holds at ff and at fs, both at 70 C and 1.05 V,
+       which leaves about 135 nW or less at ff, 70 C and 1.0 V. The drawn
+       set already misses that case. The paper's ratio of switch to starving
+       strength is used only within the off-pfet width that this budget
+       allows.
+     - In part. The ff and fs crossings at the supply ends in the crossing
+       study (``doc/crossings.rst``). The highest-power corner kept in
+       sign-off is pending (step 7).
+
+4.1 Order of work
+-----------------
+
+In the order of work after this review (ligand-timing architecture, section
+11), the corner-crossing study is step 6 and a sizing round for the crossings
+is step 7, ahead of the noise bench, the datasheet and the DLL. Steps 1 to 5
+are built. The remaining steps and the findings that each covers are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Step
+     - Work
+     - Findings covered
+   * - 6
+     - Corner-crossing study, with every bench at the crossings, the
+       mechanism of the step's spread and a ``crossings:`` row in
+       ``signoff/pending`` for every case that misses a row
+     - R5, X3, and in part X2, X4 and X5
+   * - 7
+     - Stage sized for the crossings, holding every row at the skewed
+       corners and the supply ends, with each mended case kept as a corner
+       in CI
+     - X1, and the rest of X2, X4 and X5
+   * - 8
+     - Noise bench (stretch row) on the final sizes
+     - None
+   * - 9
+     - Datasheet with the integration views (LEF abstract, pin table, plots)
+     - None
+   * - 10
+     - DLL delay line, phase detector and lock bench (next release)
+     - None
