@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views extract test pytest signoff guard-ring sizes characterise compare systematic floorplan clean
+.PHONY: all install build views extract test pytest signoff crossings guard-ring sizes characterise compare systematic floorplan clean
 
 all: install views
 
@@ -43,6 +43,24 @@ pytest: build extract
 signoff: build
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------------------
+# Corner crossings
+# ---------------------------------------------------------------------------
+# Outside make test and CI. signoff sim exits non-zero when a crossing misses
+# a row, which is what the study is for, so its status is not taken; the
+# table step fails instead on any figure that a run did not leave.
+JOBS      ?= 4
+CROSSINGS := build/crossings
+
+crossings: build extract
+	-signoff sim signoff/crossings.toml power decision step -j $(JOBS) --out $(CROSSINGS)/benches \
+	  --corner $$($(PYTHON) -m ligand_timing.crossings corners)
+	$(PYTHON) -m ligand_timing.crossings worst --benches $(CROSSINGS)/benches > $(CROSSINGS)/worst.txt
+	-signoff sim signoff/crossings.toml trim --samples 10 -j $(JOBS) --out $(CROSSINGS)/trim \
+	  --corner $$(cat $(CROSSINGS)/worst.txt)
+	$(PYTHON) -m ligand_timing.crossings table --benches $(CROSSINGS)/benches --trim $(CROSSINGS)/trim \
+	  --output doc/crossings_benches.csv --trim-output doc/crossings_trim.csv
 
 # ---------------------------------------------------------------------------
 # Own checks

@@ -1,0 +1,226 @@
+# ---------------------------------------------------------------------------
+# test_crossings.py   Crossing tables and the worst-crossing pick
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from ligand_timing import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {
+    "fs_0c_1v00":  ("fs", 1.0, 0.0),
+    "fs_0c_0v95":  ("fs", 0.95, 0.0),
+    "fs_70c_1v00": ("fs", 1.0, 70.0),
+    "sf_70c_1v00": ("sf", 1.0, 70.0),
+    "sf_70c_1v05": ("sf", 1.05, 70.0),
+    "tt_0c_1v00":  ("tt", 1.0, 0.0),
+    "ff_70c_1v00": ("ff", 1.0, 70.0),
+    "ss_0c_1v00":  ("ss", 1.0, 0.0),
+}
+BOUNDS = crossings.limits(ROOT / "signoff" / "octd_comparator.limits.toml")
+
+
+def table(steps):
+    return {name: {"power": 80.0, "decision_time": 0.3, "step": step} for name, step in steps.items()}
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Configuration
+# ---------------------------------------------------------------------------
+def test_the_configuration_holds_the_32_crossings():
+    corners = crossings.crossing_corners(ROOT / "signoff" / "crossings.toml")
+    assert len(corners) == 32
+    assert corners["fs_0c_1v00"] == ("fs", 1.0, 0.0)
+    assert corners["sf_70c_1v05"] == ("sf", 1.05, 70.0)
+    assert {process for process, _, _ in corners.values()} == {"tt", "ss", "ff", "sf", "fs"}
+
+
+def test_a_configuration_without_corners_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(ValueError, match="names no corner"):
+        crossings.crossing_corners(path)
+
+
+# ---------------------------------------------------------------------------
+# Values table
+# ---------------------------------------------------------------------------
+def test_values_are_read_by_row_and_corner(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\npower,fs_0c_1v00,91.9,nW,layout\n")
+    assert crossings.read_values(path) == [("power", "fs_0c_1v00", 91.9)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a values table"),
+    ("corner,value\nfs_0c_1v00,1\n", "not a values table"),
+    ("row,where,value,unit,netlist\n", "holds no value"),
+    ("row,where,value,unit,netlist\npower,fs_0c_1v00,9x,nW,layout\n", "not a number"),
+    ("row,where,value,unit,netlist\npower,fs_0c_1v00,nan,nW,layout\n", "not finite"),
+    ("row,where,value,unit,netlist\npower,fs_0c_1v00,91.9\n", "fields"),
+])
+def test_a_garbled_values_table_fails(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        crossings.read_values(write(tmp_path, text))
+
+
+def test_a_missing_values_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.read_values(tmp_path / "values.csv")
+
+
+def test_a_crossing_without_a_figure_fails():
+    corners = {"fs_0c_1v00": CORNERS["fs_0c_1v00"], "sf_70c_1v00": CORNERS["sf_70c_1v00"]}
+    rows = [(row, name, 1.0) for row in crossings.BENCH_ROWS for name in corners]
+    rows.remove(("step", "sf_70c_1v00", 1.0))
+    with pytest.raises(ValueError, match="no step at sf_70c_1v00"):
+        crossings.bench_figures(rows, corners)
+
+
+def test_a_figure_given_twice_fails():
+    corners = {"fs_0c_1v00": CORNERS["fs_0c_1v00"]}
+    rows = [(row, "fs_0c_1v00", 1.0) for row in crossings.BENCH_ROWS] + [("power", "fs_0c_1v00", 2.0)]
+    with pytest.raises(ValueError, match="twice"):
+        crossings.bench_figures(rows, corners)
+
+
+def test_the_step_log_gives_line_and_gain():
+    text = ("step bench at 0 C: line 2.65124E-07 s, high 5.3E-07 s, low 1.3E-07 s, largest step 4E-09 s\n"
+            "gain_x0_ns_mv = 5.0620000000e+00\n")
+    line, gain = crossings.step_log(text, "run.log")
+    assert line == pytest.approx(265.124)
+    assert gain == pytest.approx(5.062)
+
+
+def test_a_step_log_without_the_gain_fails():
+    with pytest.raises(ValueError, match="no line delay or gain"):
+        crossings.step_log("step bench at 0 C: line 2.6E-07 s, high 5E-07 s\n", "run.log")
+
+
+# ---------------------------------------------------------------------------
+# Worst crossings
+# ---------------------------------------------------------------------------
+def test_the_smallest_and_largest_steps_are_picked_in_either_order():
+    steps = {"fs_0c_1v00": 0.61, "tt_0c_1v00": 1.44, "sf_70c_1v00": 2.48, "ss_0c_1v00": 1.47}
+    picked = crossings.worst(table(steps), CORNERS, smallest=1, largest=1)
+    assert picked == ["fs_0c_1v00", "sf_70c_1v00"]
+
+    steps["fs_0c_1v00"], steps["sf_70c_1v00"] = 2.48, 0.61
+    picked = crossings.worst(table(steps), CORNERS, smallest=1, largest=1)
+    assert picked == ["sf_70c_1v00", "fs_0c_1v00"]
+
+
+def test_one_crossing_a_process_and_temperature_at_each_end():
+    # fs at 0 C holds both smallest steps; the second pick moves on to fs at 70 C
+    steps = {"fs_0c_0v95": 0.45, "fs_0c_1v00": 0.61, "fs_70c_1v00": 0.97, "tt_0c_1v00": 1.44,
+             "sf_70c_1v00": 2.48, "sf_70c_1v05": 2.77, "ff_70c_1v00": 1.73}
+    picked = crossings.worst(table(steps), CORNERS, smallest=2, largest=2)
+    assert picked == ["fs_0c_0v95", "fs_70c_1v00", "sf_70c_1v05", "ff_70c_1v00"]
+
+
+def test_too_few_crossings_to_pick_fails():
+    # both crossings are fs at 0 C, so the smallest end holds one of the two asked for
+    steps = {"fs_0c_0v95": 0.45, "fs_0c_1v00": 0.61}
+    with pytest.raises(ValueError, match="only 1 of 2"):
+        crossings.worst(table(steps), CORNERS, smallest=2, largest=0)
+
+
+def test_the_spread_is_largest_over_smallest_in_either_order():
+    ratio, largest, smallest = crossings.spread(table({"fs_0c_1v00": 0.5, "sf_70c_1v00": 2.0}))
+    assert (ratio, largest, smallest) == (4.0, "sf_70c_1v00", "fs_0c_1v00")
+    ratio, largest, smallest = crossings.spread(table({"fs_0c_1v00": 2.0, "sf_70c_1v00": 0.5}))
+    assert (ratio, largest, smallest) == (4.0, "fs_0c_1v00", "sf_70c_1v00")
+
+
+def test_a_zero_step_has_no_spread():
+    with pytest.raises(ValueError, match="step of 0"):
+        crossings.spread(table({"fs_0c_1v00": 0.0, "sf_70c_1v00": 2.0}))
+
+
+# ---------------------------------------------------------------------------
+# Rows missed
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("power, step, expected", [
+    (150.0, 2.0, []),
+    (150.01, 2.0, ["power"]),
+    (150.0, 2.001, ["step"]),
+    (150.01, 2.001, ["power", "step"]),
+])
+def test_a_figure_just_past_its_maximum_is_missed(power, step, expected):
+    figures = {"power": power, "decision_time": 0.3, "step": step}
+    assert crossings.missed(figures, crossings.BENCH_NAMES, BOUNDS) == expected
+
+
+@pytest.mark.parametrize("range_mv, expected", [(6.0, []), (5.99, ["range"])])
+def test_a_range_just_under_its_minimum_is_missed(range_mv, expected):
+    figures = {"step_mv": 1.5, "range_mv": range_mv, "range_plus_mv": 7.0, "range_minus_mv": 7.0,
+               "residual_steps": 0.5}
+    assert crossings.missed(figures, crossings.TRIM_NAMES, BOUNDS) == expected
+
+
+def test_a_row_without_a_limit_fails():
+    with pytest.raises(ValueError, match="no limit for row power"):
+        crossings.missed({"power": 1.0}, (("power", "power"),), {})
+
+
+# ---------------------------------------------------------------------------
+# Trim figures
+# ---------------------------------------------------------------------------
+def trim_rows(corner, steps, residuals, ranges):
+    rows = []
+    for sample, value in enumerate(steps, start=1):
+        rows.append(("step_mismatch", f"{corner} sample {sample}", value))
+    for sample, value in enumerate(residuals, start=1):
+        rows.append(("residual", f"{corner} sample {sample}", value))
+    for row in ("range", "range_plus", "range_minus"):
+        for value in ranges:
+            rows.append((row, f"{corner}, 3sigma of {len(steps)} samples", value))
+    return rows
+
+
+def test_trim_takes_the_largest_step_and_residual_and_the_lower_range_bound():
+    rows = trim_rows("fs_0c_1v00", [0.49, 0.78], [2.10, 0.40], [0.83, 9.5])
+    summary = crossings.trim_figures(rows, CORNERS)["fs_0c_1v00"]
+    assert summary == {"samples": 2, "step_mv": 0.78, "residual_steps": 2.10, "range_mv": 0.83,
+                       "range_plus_mv": 0.83, "range_minus_mv": 0.83}
+
+    rows = trim_rows("fs_0c_1v00", [0.78, 0.49], [0.40, 2.10], [9.5, 0.83])
+    summary = crossings.trim_figures(rows, CORNERS)["fs_0c_1v00"]
+    assert (summary["step_mv"], summary["residual_steps"], summary["range_mv"]) == (0.78, 2.10, 0.83)
+
+
+def test_trim_without_a_residual_fails():
+    rows = [row for row in trim_rows("fs_0c_1v00", [0.5, 0.6], [0.4, 0.5], [1.0, 9.0]) if row[0] != "residual"]
+    with pytest.raises(ValueError, match="no residual_steps at fs_0c_1v00"):
+        crossings.trim_figures(rows, CORNERS)
+
+
+def test_trim_from_different_samples_fails():
+    rows = trim_rows("fs_0c_1v00", [0.5, 0.6], [0.4], [1.0, 9.0])
+    with pytest.raises(ValueError, match="different samples"):
+        crossings.trim_figures(rows, CORNERS)
+
+
+def test_trim_at_an_unknown_corner_fails():
+    rows = trim_rows("nokit_0c_1v00", [0.5, 0.6], [0.4, 0.5], [1.0, 9.0])
+    with pytest.raises(ValueError, match="not crossings"):
+        crossings.trim_figures(rows + trim_rows("fs_0c_1v00", [0.5, 0.6], [0.4, 0.5], [1.0, 9.0]), CORNERS)
+
+
+@pytest.mark.parametrize("where", ["fs_0c_1v00", "fs_0c_1v00 sample", "sample 3"])
+def test_a_garbled_sample_name_fails(where):
+    with pytest.raises(ValueError, match="names no corner and sample"):
+        crossings.trim_figures([("step_mismatch", where, 0.5)], CORNERS)
+
+
+def test_a_range_with_one_bound_fails():
+    rows = [row for row in trim_rows("fs_0c_1v00", [0.5, 0.6], [0.4, 0.5], [1.0, 9.0])
+            if not (row[0] == "range_plus" and row[2] == 9.0)]
+    with pytest.raises(ValueError, match="1 bounds of range_plus_mv"):
+        crossings.trim_figures(rows, CORNERS)
