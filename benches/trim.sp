@@ -111,25 +111,31 @@ let low        = 0
 let period     = 0
 let count      = 0
 let kept       = 0
+let origin     = 0
 let toward     = 0
 let stage      = 0
 let line_trip  = 0
 let line_decision = 0
 let aside      = 0
 let reach      = 0
+let next_word  = 0
+let tried      = 0 * vector(8)
+let tried_decision   = 0 * vector(8)
+let tried_difference = 0 * vector(8)
 save v(clk) v(xdut.outp) v(xdut.outn) v(out) v(outb)
 
 * ---------------------------------------------------------------------------
 * Single conversions
 * ---------------------------------------------------------------------------
 * Conversions 0 to 3 are the calibration search, 4 to 8 the search for the
-* trip point at the calibrated words. Each starts from an operating point,
-* halts once both line outputs are high, and then runs on in pieces of a
-* sixteenth of the line (at least 25 ns) until out and outb are apart, four
-* pieces at most. A near tie took 26 ns at tt and 65 ns at ss to resolve
-* after the later line output reached 90 %. Conversion 0, at all ones and
-* 0 mV, also gives the line that sizes the staircase clock.
-foreach k 0 1 2 3 4 5 6 7 8
+* trip point at the calibrated words and 9 to 13 the same search at the next
+* word of the slower line. Each starts from an operating point, halts once
+* both line outputs are high, and then runs on in pieces of a sixteenth of
+* the line (at least 25 ns) until out and outb are apart, four pieces at
+* most. A near tie took 26 ns at tt and 65 ns at ss to resolve after the
+* later line output reached 90 %. Conversion 0, at all ones and 0 mV, also
+* gives the line that sizes the staircase clock.
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   foreach i 0 1 2 3 4 5 6
     let bit = supply * ($i ge plus_word)
     alter vap$i dc = $&bit
@@ -189,6 +195,9 @@ foreach k 0 1 2 3 4 5 6 7 8
     let kept = difference
   end
   if ($k > 0) & ($k < 4)
+    let tried[trial] = 1
+    let tried_decision[trial] = decision
+    let tried_difference[trial] = difference
     if decision = first
       let cleared = trial
       let kept = difference
@@ -215,6 +224,7 @@ foreach k 0 1 2 3 4 5 6 7 8
 * decision differs from the one at the line-output trip point. The rest
 * halve the bracket.
   if $k = 3
+    let origin = first
     let toward = 1 - 2 * first
     let has_above = first
     let has_below = 1 - first
@@ -242,7 +252,7 @@ foreach k 0 1 2 3 4 5 6 7 8
       if stage = 1
         let line_decision = decision
         let aside = -toward
-        if decision = first
+        if decision = origin
           let aside = toward
         end
         let reach = zoom
@@ -267,6 +277,30 @@ foreach k 0 1 2 3 4 5 6 7 8
     else
       let level = 2 * level
     end
+  end
+
+* next word: the slower line with one more bit cleared, or x = 6 where
+* the calibration ended on x = 7. The second search runs like the first,
+* from the calibration conversion at that word and 0 mV.
+  if $k = 8
+    let next_word = cleared + 1
+    if cleared = 7
+      let next_word = 6
+    end
+    if tried[next_word] = 0
+      echo Error: no calibration conversion at the next word $&next_word
+    end
+    let origin = tried_decision[next_word]
+    let kept = tried_difference[next_word]
+    let toward = 1 - 2 * origin
+    let level = span * toward
+    let above = 0
+    let below = 0
+    let has_above = origin
+    let has_below = 1 - origin
+    let stage = 0
+    let plus_word = next_word * first
+    let minus_word = next_word * (1 - first)
   end
 end
 

@@ -10,7 +10,9 @@ from pathlib import Path
 
 TRIMMED     = 7
 CALIBRATION = 4
-CONVERSIONS = 9
+CONVERSIONS = 14
+# Search conversions at the calibrated words and at the next word.
+SEARCHES    = (range(4, 9), range(9, 14))
 # Words and input level of the staircase conversions, by number: both lines
 # at x = 1 to 7, then each line at x = 7 with the other at all ones, at 0 mV
 # and at the gain input. Conversion 0 of the staircase is single conversion 0.
@@ -169,8 +171,38 @@ def calibrate(run):
     return first, cleared
 
 
-def trip_point(run, words):
-    """(trip point in V, detector skew in s, gain in s/V, half the bracket in V) at the calibrated words.
+def next_word(cleared):
+    """Cleared bits of the slower line one step on from the calibrated word; x = 6 from x = 7."""
+    return cleared + 1 if cleared < TRIMMED else TRIMMED - 1
+
+
+@dataclass(frozen=True)
+class Trip:
+    """Closest inputs (V) of either decision at one pair of words, with their line delay differences (s)."""
+    below: float
+    above: float
+    below_difference: float
+    above_difference: float
+
+    @property
+    def level(self):
+        return (self.below + self.above) / 2
+
+    @property
+    def uncertainty(self):
+        return (self.above - self.below) / 2
+
+    @property
+    def skew(self):
+        return (self.below_difference + self.above_difference) / 2
+
+    @property
+    def gain(self):
+        return (self.above_difference - self.below_difference) / (self.above - self.below)
+
+
+def trip_point(run, words, search, name):
+    """Detector trip point at words, from every conversion there.
 
     The detector decides for out where the line delay difference exceeds its
     skew. The trip point is the middle of the closest pair of inputs with
@@ -178,23 +210,56 @@ def trip_point(run, words):
     """
     points = {key: conversion for key, conversion in run.conversions.items()
               if (conversion.plus, conversion.minus) == words}
-    strays = [key for key in range(CALIBRATION, CONVERSIONS) if key not in points]
+    strays = [key for key in search if key not in points]
     if strays:
-        raise TrimError(f"search conversions {strays} are not at the calibrated words")
+        raise TrimError(f"search conversions {strays} are not at the {name}")
     highs = [conversion for key, conversion in points.items() if decision_of(run, key)]
     lows = [conversion for key, conversion in points.items() if not decision_of(run, key)]
     if not highs or not lows:
-        raise TrimError("the search did not bracket the trip point at the calibrated words")
+        raise TrimError(f"the search did not bracket the trip point at the {name}")
     below = max(lows, key=lambda conversion: conversion.level)
     above = min(highs, key=lambda conversion: conversion.level)
     if not below.level < above.level:
-        raise TrimError("the decisions at the calibrated words do not rise with the input")
-    gain = (above.difference - below.difference) / (above.level - below.level)
-    if not gain > 0:
-        raise TrimError(f"the gain at the calibrated words is {gain:.4g} s/V, not positive")
-    trip = (below.level + above.level) / 2
-    skew = (below.difference + above.difference) / 2
-    return trip, skew, gain, (above.level - below.level) / 2
+        raise TrimError(f"the decisions at the {name} do not rise with the input")
+    trip = Trip(below.level, above.level, below.difference, above.difference)
+    if not trip.gain > 0:
+        raise TrimError(f"the gain at the {name} is {trip.gain:.4g} s/V, not positive")
+    return trip
+
+
+def detector_step(first, second, direction):
+    """Shift of the trip point (V) from the calibrated words to the next word.
+
+    direction is +1 where the trip point rises towards the next word. The
+    step must stay positive with both brackets at their worst.
+    """
+    step = direction * (second.level - first.level)
+    least = min(direction * (b - a) for a in (first.below, first.above) for b in (second.below, second.above))
+    if not least > 0:
+        raise TrimError(f"the detector's next step ({step * 1e3:.4g} mV, at least {least * 1e3:.4g} mV) "
+                        f"is not resolved as positive")
+    return step
+
+
+def residual(first, second, direction):
+    """|trip| over the detector's next step.
+
+    Where the calibration stopped short of x = 7, its conversion at the next
+    word and 0 mV is an end of the second bracket, so no corner of the two
+    brackets passes one step. From x = 7 a corner can, and a sample whose
+    corners lie either side of one step fails, because its row cannot be
+    judged.
+    """
+    def ratio(a, b):
+        return abs(a) / (direction * (b - a))
+
+    corners = [ratio(a, b) for a in (first.below, first.above) for b in (second.below, second.above)]
+    least = 0.0 if first.below < 0 < first.above else min(corners)
+    value = ratio(first.level, second.level)
+    if least <= 1 < max(corners):
+        raise TrimError(f"the residual of {value:.4g} steps lies between {least:.4g} and {max(corners):.4g}, "
+                        f"so it cannot be judged against one step")
+    return value
 
 
 # ---------------------------------------------------------------------------
@@ -293,28 +358,38 @@ def check_signs(run, plus, minus):
 def figures(run):
     plus_slower, cleared = calibrate(run)
     words = (cleared, 0) if plus_slower else (0, cleared)
-    trip, skew, gain, uncertainty = trip_point(run, words)
+    following = next_word(cleared)
+    trip = trip_point(run, words, SEARCHES[0], "calibrated words")
+    after = trip_point(run, (following, 0) if plus_slower else (0, following), SEARCHES[1], "next word")
+
+    # Clearing VCDL+ raises the trip point and clearing VCDL- lowers it
+    direction = (1 if plus_slower else -1) * (1 if following > cleared else -1)
+    shift = detector_step(trip, after, direction)
+
     gains = line_gains(run)
     steps = {line: line_steps(run, gains, line) for line in ("plus", "minus")}
     if not min(steps["plus"] + steps["minus"]) > 0:
         raise TrimError("a step is not positive, so the trim is not monotonic")
     next_step = steps["plus" if plus_slower else "minus"][min(cleared, TRIMMED - 1)]
-    plus, minus = ranges(run, skew)
+    plus, minus = ranges(run, trip.skew)
     check_signs(run, plus, minus)
     notes = check_holds(run, plus, minus)
     values = {
-        "step_mv":             max(steps["plus"] + steps["minus"]) * 1e3,
-        "next_step_mv":        next_step * 1e3,
-        "range_plus_mv":       plus * 1e3,
-        "range_minus_mv":      minus * 1e3,
-        "range_mv":            min(plus, minus) * 1e3,
-        "residual_steps":      abs(trip) / next_step,
-        "calibrated_plus":     words[0],
-        "calibrated_minus":    words[1],
-        "trip_mv":             trip * 1e3,
-        "trip_uncertainty_mv": uncertainty * 1e3,
-        "detector_skew_ns":    skew * 1e9,
-        "detector_offset_mv":  skew / gain * 1e3,
+        "step_mv":                  max(steps["plus"] + steps["minus"]) * 1e3,
+        "next_step_mv":             next_step * 1e3,
+        "next_step_detector_mv":    shift * 1e3,
+        "next_step_uncertainty_mv": (trip.uncertainty + after.uncertainty) * 1e3,
+        "range_plus_mv":            plus * 1e3,
+        "range_minus_mv":           minus * 1e3,
+        "range_mv":                 min(plus, minus) * 1e3,
+        "residual_steps":           residual(trip, after, direction),
+        "residual_staircase_steps": abs(trip.level) / next_step,
+        "calibrated_plus":          words[0],
+        "calibrated_minus":         words[1],
+        "trip_mv":                  trip.level * 1e3,
+        "trip_uncertainty_mv":      trip.uncertainty * 1e3,
+        "detector_skew_ns":         trip.skew * 1e9,
+        "detector_offset_mv":       trip.skew / trip.gain * 1e3,
     }
     return values, notes
 

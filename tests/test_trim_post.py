@@ -64,22 +64,24 @@ class Pair:
         return (self.skew - self.difference(plus, minus, 0.0)) / (self.gain("plus", plus) + self.gain("minus", minus))
 
 
-def write_log(pair, path, change=None, stair=None):
+def write_log(pair, path, change=None, stair=None, after=None, spread=0.001):
     """The tagged lines that benches/trim.sp would print for this pair.
 
-    The search probes close in on the true trip point, so the figures can be
-    held tightly; the post script does not depend on where the probes were.
-    stair, where given, is the pair that the staircase sees.
+    The search probes close in on the true trip point, within spread (mV) at
+    the last, so the figures can be held tightly; the post script does not
+    depend on where the probes were. stair and after, where given, are the
+    pairs that the staircase and the search at the next word see.
     """
     stair = stair or pair
+    after = after or pair
     lines = ["trim supply 1"]
     keys = itertools.count()
 
-    def convert(plus, minus, level):
-        high = pair.difference(plus, minus, level) > pair.skew
+    def convert(plus, minus, level, seen=pair):
+        high = seen.difference(plus, minus, level) > seen.skew
         lines.append(f"trim conversion {next(keys)} {plus} {minus} {level * 1e-3:.9g} "
-                     f"{pair.delay('plus', plus, level) * 1e-9:.9g} {pair.delay('minus', minus, level) * 1e-9:.9g} "
-                     f"{pair.difference(plus, minus, level) * 1e-9:.9g} {int(high)} {int(not high)}")
+                     f"{seen.delay('plus', plus, level) * 1e-9:.9g} {seen.delay('minus', minus, level) * 1e-9:.9g} "
+                     f"{seen.difference(plus, minus, level) * 1e-9:.9g} {int(high)} {int(not high)}")
         return high
 
     first = convert(0, 0, 0.0)
@@ -93,8 +95,14 @@ def write_log(pair, path, change=None, stair=None):
     lines.append(f"trim calibrated {words[0]} {words[1]}")
 
     trip = pair.trip(*words)
-    for level in (-SPAN if first else SPAN, trip - 0.004, trip + 0.004, trip - 0.001, trip + 0.001):
+    for level in (-SPAN if first else SPAN, trip - 4 * spread, trip + 4 * spread, trip - spread, trip + spread):
         convert(*words, level)
+
+    following = cleared + 1 if cleared < 7 else 6
+    words = (following, 0) if first else (0, following)
+    trip = after.trip(*words)
+    for level in (SPAN if trip > 0 else -SPAN, trip - 4 * spread, trip + 4 * spread, trip - spread, trip + spread):
+        convert(*words, level, after)
 
     lines.append("trim staircase line 1.5E-07 s, high 3E-07 s, low 1E-07 s, largest step 1E-09 s")
     for number, (plus, minus, raised) in trim_post.STAIRCASE.items():
@@ -184,17 +192,52 @@ def test_range_just_past_its_limit(tmp_path, row):
     assert values[f"{row}_mv"] < bar
 
 
-def test_residual_just_past_its_limit(tmp_path):
-    """The detector trips 0.98 of a bit from 0, and the staircase reads that bit 4 % short."""
+EVEN = {"plus": (1.0, 1.0), "minus": (1.0, 1.0)}
+
+
+def bracket(trip, spread=0.001e-3):
+    return trim_post.Trip(trip - spread, trip + spread, -1e-12, 1e-12)
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["VCDL- slower", "VCDL+ slower"])
+def test_residual_just_past_its_limit(direction):
+    """Calibration ended on x = 7, so the trip point can lie more than the step from 6 to 7 beyond 0 mV."""
     bar = limit("residual", "max")
-    gains = {"plus": (1.0, 1.0), "minus": (1.0, 1.0)}
-    pair = Pair(offset=0.98 * 1.5, gains=gains)
-    seen = Pair(plus_steps=[1.5 * 0.96] * 7, offset=pair.offset, gains=gains)
-    log = write_log(pair, tmp_path / "run.log", stair=seen)
-    values = trim_post.figures(trim_post.parse(log.read_text()))[0]
-    assert values["calibrated_plus"] == 0
-    assert values["residual_steps"] == pytest.approx(0.98 / 0.96, abs=0.005)
-    assert values["residual_steps"] > bar
+    trip = direction * 1.5075e-3
+    value = trim_post.residual(bracket(trip), bracket(trip + direction * 1.5e-3), direction)
+    assert value == pytest.approx(1.005, abs=0.002)
+    assert value > bar
+
+
+def test_residual_that_cannot_be_judged_fails():
+    with pytest.raises(trim_post.TrimError, match="cannot be judged"):
+        trim_post.residual(bracket(-1.5e-3, 0.02e-3), bracket(-3.0e-3, 0.02e-3), -1)
+
+
+def test_residual_judged_by_the_detector_step(tmp_path, capsys):
+    """The trip point lies 0.995 of the detector's step from 0 mV, and the staircase reads that step 2 % short."""
+    bar = limit("residual", "max")
+    pair = Pair(offset=0.995 * 1.5, gains=EVEN)
+    log = write_log(pair, tmp_path / "run.log", stair=Pair(plus_steps=[1.5 / 1.02] * 7, offset=pair.offset, gains=EVEN))
+    assert trim_post.main([str(log)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    assert printed["calibrated_plus"] == 0
+    assert printed["next_step_detector_mv"] == pytest.approx(1.5, abs=0.002)
+    assert printed["residual_staircase_steps"] == pytest.approx(0.995 * 1.02, abs=0.002)
+    assert printed["residual_steps"] == pytest.approx(0.995, abs=0.002)
+    assert printed["residual_steps"] <= bar < printed["residual_staircase_steps"]
+
+
+def test_detector_step_short_of_the_trip_point_fails(tmp_path, capsys):
+    """The other order: the staircase reads the step 2 % long and the detector's step puts the trip point 1.005
+    steps from 0 mV. Short of x = 7 that contradicts the calibration's own decision at the next word."""
+    pair = Pair(plus_steps=[1.5 * 1.02] * 7, offset=1.005 * 1.5, gains=EVEN)
+    log = write_log(pair, tmp_path / "run.log", after=Pair(offset=pair.offset, gains=EVEN))
+    assert trim_post.main([str(log)]) != 0
+    captured = capsys.readouterr()
+    assert "residual_steps" not in captured.out
+    assert "next word" in captured.err
 
 
 # ---------------------------------------------------------------------------
@@ -247,6 +290,47 @@ def test_smaller_range_and_trimmed_line_either_way(tmp_path, offset):
     assert values["residual_steps"] < 1
 
 
+UNEVEN = [1.3, 1.4, 1.5, 1.6, 1.7, 1.45, 1.55]
+
+
+@pytest.mark.parametrize("line", ["plus", "minus"])
+def test_next_step_out_of_the_calibrated_word(tmp_path, line):
+    """Calibration ends on x = 3 of either line, so the next step is bit 3 and not bit 2."""
+    offset = sum(UNEVEN[:3]) + 0.4 * UNEVEN[3]
+    pair = Pair(plus_steps=UNEVEN if line == "plus" else [1.5] * 7,
+                minus_steps=UNEVEN if line == "minus" else [1.5] * 7,
+                offset=offset if line == "plus" else -offset, gains=EVEN)
+    values = figures(pair, tmp_path)
+    assert values[f"calibrated_{line}"] == 3
+    assert values["next_step_mv"] == pytest.approx(UNEVEN[3], rel=1e-4)
+    assert values["next_step_detector_mv"] == pytest.approx(UNEVEN[3], abs=0.002)
+    assert values["next_step_uncertainty_mv"] == pytest.approx(2 * 0.001, rel=0.01)
+    assert values["residual_steps"] == pytest.approx(0.4, abs=0.002)
+    assert values["residual_staircase_steps"] == pytest.approx(0.4, abs=0.002)
+
+
+@pytest.mark.parametrize("gains", [{"plus": (1.0, 0.7), "minus": (0.9, 0.8)},
+                                   {"plus": (0.9, 0.8), "minus": (1.0, 0.7)}], ids=["plus lower", "minus lower"])
+def test_ranges_with_unequal_gains_at_x7(tmp_path, gains):
+    pair = Pair(offset=0.5, skew=0.1, gains=gains)
+    values = figures(pair, tmp_path)
+    assert values["range_plus_mv"] == pytest.approx(pair.trip(7, 0), abs=0.005)
+    assert values["range_minus_mv"] == pytest.approx(-pair.trip(0, 7), abs=0.005)
+
+
+@pytest.mark.parametrize("skew", [0.2, -0.2])
+def test_detector_offset_at_the_calibrated_words(tmp_path, skew):
+    """The detector's own offset is its skew over the gain at the calibrated words, here x = 3 of VCDL+."""
+    gains = {"plus": (1.0, 0.7), "minus": (0.9, 0.8)}
+    pair = Pair(offset=4.9, skew=skew, gains=gains)
+    values = figures(pair, tmp_path)
+    assert (values["calibrated_plus"], values["calibrated_minus"]) == (3, 0)
+    line_trip = -pair.difference(3, 0, 0.0) / (pair.gain("plus", 3) + pair.gain("minus", 0))
+    assert values["detector_offset_mv"] == pytest.approx(pair.trip(3, 0) - line_trip, rel=0.01)
+    assert values["detector_offset_mv"] == pytest.approx(skew / (pair.gain("plus", 3) + pair.gain("minus", 0)),
+                                                         rel=0.01)
+
+
 # ---------------------------------------------------------------------------
 # Runs that must fail
 # ---------------------------------------------------------------------------
@@ -258,6 +342,17 @@ def flip_stair(number):
             if words[:3] == ["trim", "stair", str(number)]:
                 words[-4:] = [words[-3], words[-4], words[-1], words[-2]]
                 lines[index] = " ".join(words)
+        return "\n".join(lines)
+    return change
+
+
+def flip_conversions(keys):
+    def change(text):
+        lines = text.split("\n")
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words[:2] == ["trim", "conversion"] and int(words[2]) in keys:
+                lines[index] = " ".join(words[:-2] + [words[-1], words[-2]])
         return "\n".join(lines)
     return change
 
@@ -283,10 +378,20 @@ def changed_hold(text):
     lambda text: text.replace("trim supply 1\n", ""),
     lambda text: text + "trim stair 3 3 3 0 1 1 0 1 0 1 0\n",
     lambda text: "",
+    lambda text: text.replace("trim supply 1\n", "trim supply 0\n"),
+    lambda text: re.sub(r"^(trim conversion 6 \S+ \S+ \S+ )\S+", r"\g<1>0", text, flags=re.MULTILINE),
+    lambda text: re.sub(r"^(trim conversion 11 \S+ \S+ \S+ \S+ )\S+", r"\g<1>0", text, flags=re.MULTILINE),
+    lambda text: re.sub(r"^(trim conversion 2 \S+ \S+ )0 ", r"\g<1>5e-05 ", text, flags=re.MULTILINE),
+    lambda text: re.sub(r"^(trim conversion 0 \S+ \S+ )0 ", r"\g<1>5e-05 ", text, flags=re.MULTILINE),
+    lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("trim conversion 12 ")),
+    lambda text: text.replace("trim conversion 10 1 0 ", "trim conversion 10 0 0 "),
+    flip_conversions(range(9, 14)),
     changed_hold,
     flip_stair(8),
 ], ids=["no end", "missing stair", "repeated conversion", "garbled number", "wrong calibration",
-        "wrong words", "undecided", "no supply", "line after end", "empty", "changed hold", "range sign"])
+        "wrong words", "undecided", "no supply", "line after end", "empty", "zero supply", "zero search delay",
+        "zero next delay", "calibration off 0 mV", "first conversion off 0 mV", "missing next search",
+        "next search words", "next search flipped", "changed hold", "range sign"])
 def test_missing_or_garbled_run_fails(tmp_path, capsys, change):
     log = write_log(Pair(offset=0.5), tmp_path / "run.log", change)
     assert trim_post.main([str(log)]) != 0
@@ -302,6 +407,16 @@ def one_sided_search(text):
     return "\n".join(lines)
 
 
+def test_detector_step_against_the_trim_fails(tmp_path):
+    """VCDL+ slows by 0.2 mV from 6 to 7 at the detector while the staircase sees every step."""
+    steps = [1.5] * 7
+    steps[6] = -0.2
+    pair = Pair(plus_steps=steps, offset=9.3, gains=EVEN)
+    log = write_log(pair, tmp_path / "run.log", stair=Pair(offset=pair.offset, gains=EVEN))
+    with pytest.raises(trim_post.TrimError, match="next step"):
+        trim_post.figures(trim_post.parse(log.read_text()))
+
+
 def test_unbracketed_trip_point_fails(tmp_path):
     log = write_log(Pair(offset=0.5), tmp_path / "run.log", one_sided_search)
     assert trim_post.main([str(log)]) != 0
@@ -314,5 +429,6 @@ def test_command_line_reads_the_run_folder(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert set(printed) >= {"step_mv", "next_step_mv", "range_plus_mv", "range_minus_mv", "range_mv", "residual_steps"}
+    assert set(printed) >= {"step_mv", "next_step_mv", "next_step_detector_mv", "range_plus_mv", "range_minus_mv",
+                            "range_mv", "residual_steps", "residual_staircase_steps"}
     assert all(float(value) == float(value) for value in printed.values())
