@@ -95,6 +95,14 @@ if low < 100n
 end
 let period = high + low
 let finish = lead + 10 * period
+
+* A fast line at 0 C (ff at 1.05 V, 91 ns) spans only about 23 of the
+* temperature's steps, and its gain read as noise, so the step is held to a
+* 120th of the slower line. tt, ss and ff at 1.0 V keep the temperature's step.
+let fine = slower / (120 * refine)
+if $largest > fine
+  set largest = "$&fine"
+end
 set period = "$&period"
 set high   = "$&high"
 set low    = "$&low"
