@@ -1,18 +1,29 @@
 # ---------------------------------------------------------------------------
 # test_compare.py   Delay model against the extracted line pair
 # ---------------------------------------------------------------------------
+import csv
+import shutil
 from pathlib import Path
 
 import pytest
 
 from ligand_timing import sizing
 from ligand_timing.model import compare, delay
+from ligand_timing.model.characterise import SKEWED
 from ligand_timing.model.delay import Stage
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "line_pair.spice"
+TABLE = ROOT / "doc" / "model_vs_ngspice.csv"
+LOG = CASES / "compare_step_fs_0c_1v00.txt"
+VALUES = CASES / "compare_values.csv"
 MEASURED = {"line_delay": 400e-9, "gain": 5e-6, "step": 0.8e-3}
 STAGES   = 18
+
+# Corners where the recorded comparison misses by more than 10 %
+MISSED = {"sf_0c_1v00": "gain +11.8 % and largest step -11.1 % against the step bench",
+          "fs_0c_1v00": "largest step -10.6 % against the step bench"}
 
 
 class Swapped(Stage):
@@ -98,3 +109,163 @@ def test_swapped_bit_sense_fails(measured_tt):
     stage = delay.load()["tt"]
     swapped = Swapped(**{name: getattr(stage, name) for name in stage.__dataclass_fields__})
     assert "step" in compare.misses(compare.compare(compare.from_model(swapped), measured_tt))
+
+
+# ---------------------------------------------------------------------------
+# Step bench at the skewed crossings
+# ---------------------------------------------------------------------------
+# From the canned fs_0c_1v00 log
+# line delay      (265.1418 + 265.1411) / 2                       = 265.14145 ns
+# varactor delay  ((265.1418 - 247.4058) + (265.1411 - 247.4052)) / 14 = 2.533707 ns
+# gain            gain_x0_ns_mv                                    = 5.06185 ns/mV
+def test_bench_figures_by_hand():
+    figures = compare.from_bench(compare.spec_step(VALUES, "fs_0c_1v00"), compare.bench_log(LOG))
+    assert figures["line_delay"] == pytest.approx(265.14145e-9, rel=1e-6)
+    assert figures["varactor_delay"] == pytest.approx(2.533707e-9, rel=1e-5)
+    assert figures["gain"] == pytest.approx(5.06185e-6, rel=1e-6)
+    assert figures["largest_step"] == pytest.approx(0.61319053101e-3, rel=1e-9)
+
+
+def test_spec_row_is_taken_by_exact_corner():
+    assert compare.spec_step(VALUES, "fs_0c_1v05") == pytest.approx(0.77263553742e-3)
+    with pytest.raises(compare.BenchError, match="0 step rows"):
+        compare.spec_step(VALUES, "fs_0c")
+
+
+def rewritten(tmp_path, old, new):
+    path = tmp_path / "values.csv"
+    text = VALUES.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("step,fs_0c_1v00,0.61319053101,mV", "step,fs_0c_1v00,0.61319053101,mV\nstep,fs_0c_1v00,0.6,mV",
+     "2 step rows"),
+    ("0.61319053101,mV", "0.61319053101,ns", "not mV"),
+    ("0.61319053101,mV", "nan,mV", "not positive"),
+    ("0.61319053101,mV", "0,mV", "not positive"),
+    ("0.61319053101,mV", "-0.61319053101,mV", "not positive"),
+    ("0.61319053101,mV", "fail,mV", "is 'fail'"),
+    ("row,where,value,unit", "figure,corner,value,unit", "not a values.csv"),
+])
+def test_garbled_spec_row_raises(tmp_path, old, new, message):
+    with pytest.raises(compare.BenchError, match=message):
+        compare.spec_step(rewritten(tmp_path, old, new), "fs_0c_1v00")
+
+
+def test_missing_bench_files_raise(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make crossings"):
+        compare.spec_step(tmp_path / "values.csv", "fs_0c_1v00")
+    with pytest.raises(FileNotFoundError):
+        compare.bench_log(tmp_path / "run.log")
+    with pytest.raises(FileNotFoundError):
+        compare.bench(tmp_path, "fs_0c_1v00")
+
+
+@pytest.mark.parametrize("name", ["minus_delay7", "gain_x0_ns_mv", "step_mv"])
+def test_log_without_a_figure_raises(tmp_path, name):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(line for line in LOG.read_text().splitlines() if not line.startswith(name)))
+    with pytest.raises(compare.BenchError, match=name):
+        compare.bench_log(path)
+
+
+def test_log_with_a_negative_delay_raises(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(LOG.read_text().replace("plus_delay7         =  2.474058e-07",
+                                            "plus_delay7         = -2.474058e-07"))
+    with pytest.raises(compare.BenchError, match="not positive"):
+        compare.bench_log(path)
+
+
+def test_log_of_another_run_raises():
+    with pytest.raises(compare.BenchError, match="not the spec row"):
+        compare.from_bench(compare.spec_step(VALUES, "fs_0c_1v05"), compare.bench_log(LOG))
+
+
+def test_bench_reads_its_folder(tmp_path):
+    run = tmp_path / "spec" / "step" / "fs_0c_1v00"
+    run.mkdir(parents=True)
+    shutil.copy(VALUES, tmp_path / "spec" / "values.csv")
+    shutil.copy(LOG, run / "run.log")
+    assert compare.bench(tmp_path, "fs_0c_1v00")["largest_step"] == pytest.approx(0.61319053101e-3)
+
+
+@pytest.mark.parametrize("steps", [[1.0e-3, 1.2e-3], [1.2e-3, 1.0e-3]])
+def test_largest_step_either_order(steps):
+    assert compare.largest_step(steps) == 1.2e-3
+
+
+def test_largest_step_of_nothing_raises():
+    with pytest.raises(ValueError):
+        compare.largest_step([])
+
+
+# Round-number stage of tests/test_model.py
+# varactor delay  (1134 - 995.4) / 7                                  = 19.8 ns
+# G(6)            15 x ((6 x 46.2 + 66 + 7 x 66) / 2 + 2 x 66) + 20 x 9 x 60 = 18819 ns/V
+# largest step    19.8 / 18819                                        = 1.052128 mV at x = 6
+ROUND = dict(vdd=1.0, idn=100e-9, idp=200e-9, gm_id_n=20.0, gm_id_p=15.0,
+             cl1=10e-15, cl2=12e-15, cvar_on=8e-15, cvar_off=2e-15,
+             nu_n=0.5, nu_p=0.6, eta_n=0.2, eta_p=0.1, sigma_tdn=0.02, sigma_tdp=0.02)
+
+
+def test_skewed_model_figures_by_hand():
+    figures = compare.from_model_skewed(Stage(**ROUND))
+    assert figures["line_delay"] == pytest.approx(1134e-9, rel=1e-9)
+    assert figures["gain"] == pytest.approx(19710e-9, rel=1e-9)
+    assert figures["varactor_delay"] == pytest.approx(19.8e-9, rel=1e-9)
+    assert figures["largest_step"] == pytest.approx(1.052128e-3, rel=1e-6)
+    assert figures["largest_step"] == pytest.approx(delay.step(Stage(**ROUND), 6), rel=1e-12)
+
+
+def test_skewed_corner_needs_its_characterisation():
+    stages = {"tt": Stage(**ROUND)}
+    with pytest.raises(KeyError, match="fs_0c_1v00"):
+        compare.rows_at("fs_0c_1v00", stages, EXTRACTED, ROOT / "build" / "crossings" / "benches")
+
+
+# ---------------------------------------------------------------------------
+# Recorded comparison
+# ---------------------------------------------------------------------------
+def recorded():
+    text = TABLE.read_text().splitlines()
+    assert text[0].startswith("# generated by") and "ligand_timing.model.compare" in text[0]
+    return list(csv.DictReader(text[1:]))
+
+
+def test_recorded_model_is_the_committed_characterisation():
+    stages = delay.load()
+    entries = recorded()
+    assert {entry["corner"] for entry in entries} == {"tt", "ss", "ff", *SKEWED}
+    for entry in entries:
+        stage = stages[entry["corner"]]
+        model = compare.from_model(stage) if entry["testbench"] == "line_pair" else compare.from_model_skewed(stage)
+        unit, scale = compare.UNITS[entry["figure"]]
+        assert entry["unit"] == unit
+        assert float(entry["model"]) == pytest.approx(model[entry["figure"]] * scale, rel=1e-4), entry
+        row = compare.Row(entry["figure"], float(entry["model"]), float(entry["ngspice"]))
+        assert entry["held"] == str(row.held), entry
+
+
+def test_recorded_skewed_rows_are_the_step_bench():
+    for entry in recorded():
+        if entry["corner"] in SKEWED:
+            assert entry["testbench"] == "step"
+    figures = compare.from_bench(compare.spec_step(VALUES, "fs_0c_1v00"), compare.bench_log(LOG))
+    recorded_fs = {entry["figure"]: float(entry["ngspice"]) for entry in recorded() if entry["corner"] == "fs_0c_1v00"}
+    for name, value in figures.items():
+        unit, scale = compare.UNITS[name]
+        assert recorded_fs[name] == pytest.approx(value * scale, rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISSED[corner])) if corner in MISSED
+    else corner for corner in SKEWED])
+def test_model_within_tolerance_of_the_step_bench(corner):
+    rows = [compare.Row(entry["figure"], float(entry["model"]), float(entry["ngspice"]))
+            for entry in recorded() if entry["corner"] == corner]
+    assert [row.figure for row in rows] == list(compare.BENCH_FIGURES)
+    assert compare.misses(rows) == []

@@ -345,7 +345,7 @@ def test_refused_width_is_skipped(stages):
 # ---------------------------------------------------------------------------
 def test_committed_characterisation_loads():
     stages = delay.load()
-    assert set(stages) == set(corners())
+    assert set(stages) == set(corners()) | set(characterise.SKEWED)
     data = json.loads(delay.CHARACTERISATION.read_text())
     assert next(iter(data)) == "generated" and "characterise" in data["generated"]
     assert not re.search(r'"/', delay.CHARACTERISATION.read_text()), "an absolute path was recorded"
@@ -384,6 +384,55 @@ def test_bad_parameter_raises(tmp_path, change):
     path.write_text(json.dumps({"generated": "test", "corners": {"tt": {"parameters": values}}}))
     with pytest.raises(ValueError):
         delay.load(path)
+
+
+# ---------------------------------------------------------------------------
+# Skewed corners
+# ---------------------------------------------------------------------------
+# fs is the fast pfet with the slow nfet, sf the reverse
+@pytest.mark.parametrize("temp", [0, 37, 70])
+def test_skewed_corners_follow_their_devices(temp):
+    data = json.loads(delay.CHARACTERISATION.read_text())["corners"]
+    fast_p, slow_p = data[f"fs_{temp}c_1v00"], data[f"sf_{temp}c_1v00"]
+    for process, entry in (("fs", fast_p), ("sf", slow_p)):
+        assert (entry["process"], entry["vdd"], entry["temp"]) == (process, 1.0, temp)
+    assert fast_p["parameters"]["idp"] > 5 * slow_p["parameters"]["idp"]
+    assert slow_p["parameters"]["idn"] > 2 * fast_p["parameters"]["idn"]
+
+
+def test_corner_table_takes_skewed_corners_from_the_crossings(tmp_path):
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text('[[corner]]\nname = "fs_0c_1v00"\nprocess = "fs"\nvdd = 1.0\ntemp = 0\n')
+    table = characterise.corner_table(["tt", "fs_0c_1v00"], crossings=crossings)
+    assert table == {"tt": corners()["tt"], "fs_0c_1v00": ("fs", 1.0, 0.0)}
+    with pytest.raises(characterise.CharacterisationError, match="unknown corner fs_0c$"):
+        characterise.corner_table(["fs_0c"], crossings=crossings)
+    with pytest.raises(characterise.CharacterisationError, match="no absent.toml"):
+        characterise.corner_table(["fs_0c_1v00"], crossings=tmp_path / "absent.toml")
+    crossings.write_text('[[corner]]\nname = "fs_0c_1v00"\nprocess = "fs"\n')
+    with pytest.raises(characterise.CharacterisationError, match="crossings.toml"):
+        characterise.corner_table(["fs_0c_1v00"], crossings=crossings)
+
+
+# The nine-stage schematic line of the same run is the second simulation.
+# The varactor's delay change misses it at fs below 37 C, see doc/delay_model.rst.
+STEP_MISSED = {"fs_0c_1v00": "+15.4 %", "fs_37c_1v00": "+11.4 %"}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", *characterise.SKEWED])
+def test_model_holds_the_schematic_line(corner):
+    checks = json.loads(delay.CHARACTERISATION.read_text())["corners"][corner]["checks"]
+    for name in ("line_x0_ns", "line_x7_ns", "gain_x0_ns_mv", "gain_x7_ns_mv"):
+        assert abs(checks[name]["error"]) < 0.05, (name, checks[name])
+        assert checks[name]["error"] == pytest.approx(checks[name]["model"] / checks[name]["chain"] - 1)
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=f"step {STEP_MISSED[corner]}"))
+    if corner in STEP_MISSED else corner for corner in ["tt", "ss", "ff", *characterise.SKEWED]])
+def test_model_step_holds_the_schematic_line(corner):
+    checks = json.loads(delay.CHARACTERISATION.read_text())["corners"][corner]["checks"]
+    assert abs(checks["step_x0_mv"]["error"]) <= 0.10, checks["step_x0_mv"]
 
 
 def test_extracted_wiring_is_summed(tmp_path):

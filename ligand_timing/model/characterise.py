@@ -21,14 +21,18 @@ from .delay import Stage, checked, gain, line_delay, tdp, tsp
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "characterise"
 OUTPUT = Path(__file__).with_name("characterisation.json")
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 COMMAND = "python3 -m ligand_timing.model.characterise"
 CELLS = ("starved_inverter_n", "starved_inverter_p")
 
+# A line deck ran past a guard of 150 s while other simulations shared the
+# machine, so the guard is set well above a quiet run.
 STAGES         = 7
 SAMPLES        = 40
 VARACTOR_SIGMA = 0.05       # the paper's spread of the varactor capacitance
-RUN_LIMIT      = 150        # s for one ngspice run
+RUN_LIMIT      = 600        # s for one ngspice run
 MISMATCH       = {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"}
+SKEWED         = ("sf_0c_1v00", "sf_37c_1v00", "sf_70c_1v00", "fs_0c_1v00", "fs_37c_1v00", "fs_70c_1v00")
 
 FAILURE = re.compile(r"error|fatal|abort|failed|not positive|no such|not available|could not|"
                      r"singular|too small|not found|interrupted", re.IGNORECASE)
@@ -323,12 +327,28 @@ def parameters(corner, vdd, temp, op, var, chain, line, mismatch, varactor_sprea
 # ---------------------------------------------------------------------------
 # Whole run
 # ---------------------------------------------------------------------------
-def characterise(names=None, views=ROOT / "build" / "netlist", extracted=None, jobs=2):
+def corner_table(names, crossings=CROSSINGS):
+    """Process, vdd and temp of each name, from the locked limits or else
+    from the crossing study's corners."""
     table = corners()
-    names = names or list(table)
-    unknown = [name for name in names if name not in table]
-    if unknown:
-        raise CharacterisationError(f"unknown corner {', '.join(unknown)}")
+    wanted = [name for name in names if name not in table]
+    if wanted:
+        if not Path(crossings).is_file():
+            raise CharacterisationError(f"no {shown(crossings)} for the corners {', '.join(wanted)}")
+        try:
+            crossing = corners(crossings)
+        except (ValueError, KeyError, OSError) as error:
+            raise CharacterisationError(f"{shown(crossings)}: {error}") from None
+        unknown = [name for name in wanted if name not in crossing]
+        if unknown:
+            raise CharacterisationError(f"unknown corner {', '.join(unknown)}")
+        table.update({name: crossing[name] for name in wanted})
+    return {name: table[name] for name in names}
+
+
+def characterise(names=None, views=ROOT / "build" / "netlist", extracted=None, jobs=2):
+    names = names or [*corners(), *SKEWED]
+    table = corner_table(names)
     for cell in CELLS:
         if not (Path(views) / f"{cell}.spice").is_file():
             raise CharacterisationError(f"no SPICE view {Path(views) / cell}.spice; build the cells first")
@@ -350,7 +370,12 @@ def characterise(names=None, views=ROOT / "build" / "netlist", extracted=None, j
                                ("varactor_mismatch", spread), ("operating_point", nominal),
                                ("varactor", nominal)):
                 runs[corner, deck] = pool.submit(run_deck, deck, head, views, varactor)
-        results = {key: future.result() for key, future in runs.items()}
+        results = {}
+        for (corner, deck), future in runs.items():
+            try:
+                results[corner, deck] = future.result()
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{corner}: {error}") from None
 
     output = {}
     for corner in names:
@@ -390,25 +415,26 @@ def shown(path):
 
 
 def report(data):
-    print(f"{'corner':<7}{'idn nA':>8}{'idp nA':>8}{'gm/Id n':>9}{'gm/Id p':>9}{'cl1 fF':>8}{'cl2 fF':>8}"
+    print(f"{'corner':<12}{'idn nA':>8}{'idp nA':>8}{'gm/Id n':>9}{'gm/Id p':>9}{'cl1 fF':>8}{'cl2 fF':>8}"
           f"{'von fF':>8}{'voff fF':>8}{'nu_n':>7}{'nu_p':>7}{'eta_n':>7}{'eta_p':>7}{'s_tdn':>7}{'s_tdp':>7}"
           f"{'k_n':>7}{'k_p':>7}{'k_v':>7}{'s_var':>7}")
     for corner, entry in data["corners"].items():
         p = entry["parameters"]
-        print(f"{corner:<7}{p['idn'] * 1e9:>8.1f}{p['idp'] * 1e9:>8.1f}{p['gm_id_n']:>9.2f}{p['gm_id_p']:>9.2f}"
+        print(f"{corner:<12}{p['idn'] * 1e9:>8.1f}{p['idp'] * 1e9:>8.1f}{p['gm_id_n']:>9.2f}{p['gm_id_p']:>9.2f}"
               f"{p['cl1'] * 1e15:>8.2f}{p['cl2'] * 1e15:>8.2f}{p['cvar_on'] * 1e15:>8.2f}"
               f"{p['cvar_off'] * 1e15:>8.2f}{p['nu_n']:>7.3f}{p['nu_p']:>7.3f}{p['eta_n']:>7.3f}"
               f"{p['eta_p']:>7.3f}{p['sigma_tdn']:>7.3f}{p['sigma_tdp']:>7.3f}"
               f"{p['kappa_n']:>7.3f}{p['kappa_p']:>7.3f}{p['kappa_v']:>7.3f}{entry['measured']['sigma_cvar_kit']:>7.4f}")
     for corner, entry in data["corners"].items():
         for name, check in entry["checks"].items():
-            print(f"check {corner} {name:<22} chain {check['chain']:>9.3f}  model {check['model']:>9.3f}"
+            print(f"check {corner:<11} {name:<22} chain {check['chain']:>9.3f}  model {check['model']:>9.3f}"
                   f"  {100 * check['error']:+6.1f} %")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise one delay stage at each corner.")
-    parser.add_argument("--corner", action="append", help="a corner to run (default every corner)")
+    parser.add_argument("--corner", action="append",
+                        help="a corner to run (default the locked corners and the skewed crossings)")
     parser.add_argument("--views", default="build/netlist", help="folder of the cells' SPICE views")
     parser.add_argument("--extracted", help="flat extracted delay_line netlist whose stage wiring is added")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")

@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
+from ..corners import corners
+
 BOLTZMANN = 1.380649e-23
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 CHARACTERISATION = Path(__file__).with_name("characterisation.json")
@@ -474,17 +476,20 @@ def main(argv=None):
         stages = {corner: with_varactor_sigma(stage, args.varactor_sigma) for corner, stage in stages.items()}
         print(f"varactor spread: {100 * args.varactor_sigma:g} % at every corner")
 
-    print(f"{'corner':<8}{'Td ns':>9}{'G ns/mV':>10}{'step mV':>10}{'sigma mV':>10}{'step+3s':>10}"
+    print(f"{'corner':<12}{'Td ns':>9}{'G ns/mV':>10}{'step mV':>10}{'sigma mV':>10}{'step+3s':>10}"
           f"{'offset mV':>11}{'range mV':>10}{'eq7 mV':>9}")
     for corner, stage in stages.items():
         row = figures(stage)
-        print(f"{corner:<8}{row['line_ns']:>9.1f}{row['gain_ns_mv']:>10.3f}{row['step_mv']:>10.3f}"
+        print(f"{corner:<12}{row['line_ns']:>9.1f}{row['gain_ns_mv']:>10.3f}{row['step_mv']:>10.3f}"
               f"{row['step_sigma_mv']:>10.4f}{row['step_3sigma_mv']:>10.3f}{row['offset_mv']:>11.3f}"
               f"{row['range_mv']:>10.3f}{row['eq7_margin_mv']:>9.3f}")
     if not all(stage.has_noise for stage in stages.values()):
         print("noise: left out of eq. 6, the stages carry no alpha")
 
-    result = sizing(stages, accept=None if args.no_size_test else device_size_test)
+    # The budgets are set at the locked corners, so the skewed crossings are
+    # printed but not sized on.
+    locked = {corner: stage for corner, stage in stages.items() if corner in corners()}
+    result = sizing(locked, accept=None if args.no_size_test else device_size_test)
     print(f"sizing: {result.reason}")
     return 0 if result.width is not None else 1
 
