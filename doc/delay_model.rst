@@ -97,12 +97,13 @@ corner.
 
 The parameters are measured by the command of section 2 (``make
 characterise``) on one stage of the drawn sizes inside a short schematic
-chain, at each corner, and the mean wiring of the extracted ``delay_line``
-(abutted rows) is added to CL1 (4.8 fF) and CL2 (5.0 fF). The results are
-written to ``ligand_timing/model/characterisation.json`` and are given for
-the tuned38 sizes in the following table. The kit's varactor spread is the
-relative spread of Cvar(1) - Cvar(0) over 40 mismatch samples of the drawn
-varactor, recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
+chain, at each locked corner and at the skewed crossings of section 8, and
+the mean wiring of the extracted ``delay_line`` (abutted rows) is added to
+CL1 (4.8 fF) and CL2 (5.0 fF). The results are written to
+``ligand_timing/model/characterisation.json`` and are given for the tuned38
+sizes in the following table. The kit's varactor spread is the relative
+spread of Cvar(1) - Cvar(0) over 40 mismatch samples of the drawn varactor,
+recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,7 @@ varactor, recorded as ``sigma_cvar_kit``. The model keeps the paper's 5 %.
      - 0.43
 
 The same run holds the model against a nine-stage schematic line of the
-chain's stage. Gain and step there are within 3 % at every corner, where the
+chain's stage. Gain and step there are within 3 % at tt, ss and ff, where the
 paper's form gave the gain 11 to 13 % high.
 
 4. Model against ngspice
@@ -161,9 +162,10 @@ bit of VCDL+ cleared, within 10 %. The tt comparison is a test
 (``tests/test_compare.py``), which first checks that the extracted pair
 carries the drawn starving and varactor widths. ``make compare``
 (``python3 -m ligand_timing.model.compare --output doc/model_vs_ngspice.csv``)
-recorded every corner on the extraction of the tuned38 sizes
+recorded tt, ss and ff on the extraction of the tuned38 sizes
 (``build/extracted/line_pair.spice`` from ``make extract``), from which the
-following table is taken. The ngspice figures agree with the tuned38 rows of
+following table is taken. The same file holds the skewed crossings against
+the step bench (section 8). The ngspice figures agree with the tuned38 rows of
 the sizing round on the pair (``doc/sizing_pair_round.csv``) to the digits
 given there.
 
@@ -266,4 +268,307 @@ kappa factors are measured on the schematic chain without wiring and applied
 to the wired loads, and the sizing keeps them as it scales the varactor,
 although the share of the delay set by Idp grows with the load. The
 schematic chain carries no junction areas, so the drain junctions of the
-drawn devices reach the model only through the extracted wiring figures.
+drawn devices reach the model only through the extracted wiring figures. The
+wiring enters as mean grounded capacitance, which overstates the delay set
+by Idp where Idp is small (section 8.2).
+
+8. Skewed corners
+=================
+
+The characterisation also runs at the crossings sf and fs at 0, 37 and
+70 C and 1.0 V, whose process, supply and temperature it reads from
+``signoff/crossings.toml``. In this kit fs is the fast pfet with the slow
+nfet and sf the reverse, as the currents of the following table show. The
+command of section 2, run again with these corners added, gave the tt, ss
+and ff entries of ``characterisation.json`` unchanged to the last digit.
+The following table gives the parameters at the skewed corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idn (nA)
+     - Idp (nA)
+     - gm/I n, p (1/V)
+     - CL1, CL2 (fF)
+     - Cvar bit 1, 0 (fF)
+     - eta n, p, v
+     - kappa n, p, v
+   * - sf, 0 C
+     - 3018
+     - 92.6
+     - 20.6, 20.9
+     - 21.9, 18.2
+     - 16.0, 6.7
+     - -0.95, -0.16, -0.26
+     - 6.48, 0.89, 0.97
+   * - sf, 37 C
+     - 4588
+     - 400
+     - 17.7, 17.8
+     - 21.7, 21.2
+     - 18.5, 6.6
+     - 0.43, -0.12, -0.20
+     - 0.21, 0.93, 0.96
+   * - sf, 70 C
+     - 6101
+     - 1116
+     - 15.5, 15.3
+     - 22.1, 24.0
+     - 20.5, 6.4
+     - 0.40, -0.08, -0.16
+     - 0.23, 0.93, 0.95
+   * - fs, 0 C
+     - 689
+     - 8468
+     - 24.7, 9.0
+     - 21.1, 26.5
+     - 26.4, 6.1
+     - -0.26, 1.45, 0.90
+     - 1.10, 0.14, 0.16
+   * - fs, 37 C
+     - 1278
+     - 12208
+     - 21.6, 6.6
+     - 22.7, 28.8
+     - 27.2, 6.0
+     - -0.24, 1.28, 0.83
+     - 1.10, 0.14, 0.15
+   * - fs, 70 C
+     - 1969
+     - 14927
+     - 19.2, 5.1
+     - 24.4, 30.7
+     - 27.6, 6.0
+     - -0.20, 1.07, 0.71
+     - 1.08, 0.14, 0.15
+
+At sf and 0 C the CSIn half of the chain's stage is 0.20 ns of 187 ns, so
+its eta and kappa are ratios of a very small delay and carry little weight.
+At fs the starving pfet sets 14 to 15 % of the CSIp delay, against 57 % at
+tt.
+
+8.1 Model against the step bench
+--------------------------------
+
+At the skewed corners the model is compared with the step bench of the
+extracted block, which the crossing study (``make crossings``) leaves in
+``build/crossings/benches``. ``python3 -m ligand_timing.model.compare
+--output doc/model_vs_ngspice.csv`` reads the step row of
+``spec/values.csv`` and the line delays and gains that each run printed in
+its own ``run.log``, and writes four figures per corner. The line delay is
+the mean of both lines at all ones, and the gain is taken with both words
+at all ones. The varactor delay is the mean delay that one cleared varactor
+takes off a line, (Td(0) - Td(7)) / 7 over both lines. The largest step is
+the step row itself, the largest over x = 0 to 6 and both lines, against
+the model's largest over x. The following table gives the result, with the
+model's error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line delay, model / bench (ns)
+     - Gain, model / bench (ns/mV)
+     - Varactor delay, model / bench (ns)
+     - Largest step, model / bench (mV)
+   * - sf, 0 C
+     - 1978 / 1850 (+6.9 %)
+     - 37.04 / 33.13 (+11.8 %)
+     - 52.06 / 50.87 (+2.3 %)
+     - 1.537 / 1.729 (-11.1 %)
+   * - sf, 37 C
+     - 561.3 / 532.2 (+5.5 %)
+     - 8.683 / 7.990 (+8.7 %)
+     - 15.65 / 15.47 (+1.1 %)
+     - 1.986 / 2.145 (-7.4 %)
+   * - sf, 70 C
+     - 240.3 / 230.9 (+4.1 %)
+     - 3.055 / 2.979 (+2.6 %)
+     - 6.664 / 6.669 (-0.1 %)
+     - 2.411 / 2.475 (-2.6 %)
+   * - fs, 0 C
+     - 262.9 / 265.1 (-0.8 %)
+     - 5.014 / 5.062 (-0.9 %)
+     - 2.741 / 2.534 (+8.2 %)
+     - 0.548 / 0.613 (-10.6 %)
+   * - fs, 37 C
+     - 160.1 / 162.0 (-1.1 %)
+     - 2.517 / 2.498 (+0.8 %)
+     - 1.894 / 1.814 (+4.4 %)
+     - 0.754 / 0.745 (+1.2 %)
+   * - fs, 70 C
+     - 115.8 / 117.4 (-1.4 %)
+     - 1.542 / 1.538 (+0.3 %)
+     - 1.469 / 1.459 (+0.6 %)
+     - 0.954 / 0.975 (-2.1 %)
+
+Three figures miss 10 %: the gain and the largest step at sf and 0 C, and
+the largest step at fs and 0 C. They are listed as crossing misses and are
+expected failures of ``tests/test_compare.py``.
+
+8.2 Gain at sf and 0 C
+----------------------
+
+The varactor delay holds within 2.3 %, so the step misses through the gain.
+At x = 6, where both largest steps fall, the model's gain is 33.87 ns/mV and
+the bench's 29.87 ns/mV (+13.4 %). Without the wiring the model holds the
+characterisation's schematic line within 1.5 % (31.57 against 32.05 ns/mV),
+and the mean wiring raises its gain by 17.3 %, because 5.0 fF is added to a
+CSIp load of 29.1 fF and the whole delay set by Idp scales with it. The
+extracted block's gain is only 3.4 % above the schematic line's.
+
+The wiring term was separated by a diagnostic run outside the project's
+commands, the characterisation's line deck with the mean wiring added as
+grounded capacitors on every mid and st node. The following table compares
+it with the model and with the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic line with mean wiring, delay (ns) and gain (ns/mV)
+     - Model, delay and gain
+     - Extracted pair or block, delay and gain
+   * - tt
+     - 139.1, 1.871
+     - 139.6, 1.898
+     - 139.7, 1.860 (pair)
+   * - ss
+     - 848.7, 15.45
+     - 862.7, 15.45
+     - 817.1, 14.70 (pair)
+   * - sf, 0 C
+     - 1957.7, 36.85
+     - 1978.0, 37.04
+     - 1850.5, 33.13 (block)
+
+The model follows the schematic line with lumped wiring within 1.7 % at
+every corner of the table, so its equations are not what misses. The
+extracted line is faster and less sensitive to its input than the
+schematic stage with the mean wiring as grounded load, by 5.5 % in delay
+and 10.1 % in gain at sf and 0 C, 3.7 and 4.9 % at ss, and not at tt. The
+error grows as Idp falls. A cause consistent with this, which has not been
+tested, is the junction and wiring capacitance of the CSIp's internal node
+between M0p and M1p, which the schematic chain does not carry. Its charge
+reaches the output without passing through M0p, so it would shorten the
+delay and lower the gain most where Idp is smallest.
+
+8.3 Largest step at fs and 0 C
+------------------------------
+
+Line delay and gain hold within 1 %. The model's varactor delay is 8.2 %
+high, and this is the term that takes the varactor's swing as fixed. eta_v
+is fitted to the CSIp half of one chain stage, measured at its own output
+to VDD/2, but in a line the stages that follow give part of that change
+back.
+The following table compares the chain's CSIp change with the delay that a
+cleared bit removes from the characterisation's schematic line, from the
+run of section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CSIp half, tdp(1) - tdp(0) (ns)
+     - Schematic line, Td(0) - Td(1) (ns)
+     - Model over line (%)
+   * - tt
+     - 2.468
+     - 2.462
+     - +0.2
+   * - ss
+     - 20.70
+     - 20.79
+     - -0.4
+   * - ff
+     - 1.034
+     - 1.057
+     - -2.2
+   * - sf, 0 C
+     - 52.06
+     - 51.40
+     - +1.3
+   * - sf, 37 C
+     - 15.65
+     - 15.53
+     - +0.8
+   * - sf, 70 C
+     - 6.664
+     - 6.695
+     - -0.5
+   * - fs, 0 C
+     - 2.741
+     - 2.468
+     - +11.1
+   * - fs, 37 C
+     - 1.894
+     - 1.761
+     - +7.5
+   * - fs, 70 C
+     - 1.469
+     - 1.420
+     - +3.4
+
+The gap appears only at fs and shrinks as the temperature rises. On the
+schematic line the model's step is 15.4 % high at fs and 0 C and 11.4 % at
+fs and 37 C, which ``tests/test_model.py`` keeps as expected failures.
+
+A second diagnostic run outside the project's commands, the
+characterisation's chain deck with the following stage measured as well,
+shows where the swing ends. It gives the node voltage of the stage under
+test when the next CSIn output crosses VDD/2 (the trip point), the
+switched charge of the varactor (bit 1 less bit 0) up to VDD/2 and up to
+the trip point, and the change of the next CSIn's own delay when the bit
+is cleared. The following table gives them beside the gap of the previous
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node at the next trip (V)
+     - Switched charge to VDD/2, to trip (fC)
+     - Next CSIn delay change (ns)
+     - Gap, CSIp half less line (ns)
+   * - tt
+     - 0.93
+     - 8.71, 9.57
+     - +0.002
+     - 0.006
+   * - sf, 0 C
+     - 0.50
+     - 4.64, 4.63
+     - +0.66
+     - 0.66
+   * - fs, 0 C
+     - 0.99
+     - 10.14, 11.81
+     - +0.13
+     - 0.27
+   * - fs, 70 C
+     - 0.99
+     - 10.80, 14.71
+     - -0.008
+     - 0.049
+
+At sf the next CSIn trips as the node crosses VDD/2, so the varactor acts
+over the model's swing, and the whole gap is the next CSIn's own change. At
+fs the next CSIn, whose nfet is slow, trips only when the node is within
+10 mV of VDD, so the swing ends near the supply and carries 16 % (0 C) to
+36 % (70 C) more switched charge than up to VDD/2. That charge arrives
+after the node has passed VDD/2 and moves the line little. The swing thus
+follows the skew, which the paper's fixed swing does not allow for, but the
+charge alone does not explain the gap at fs. The next CSIn gives back half
+of it at 0 C and none at 70 C, and the rest lies further down the line and
+was not traced.
+
+The largest-step miss has the opposite sign to this term. The bench's
+delay change per bit at fs and 0 C scatters from 2.205 to 3.048 ns about
+its mean of 2.534 ns, and the step row takes the bit at x = 4 (3.048 ns).
+The bench's largest internal time step at 0 C is 4 ns, longer than the
+change it measures. At sf and 70 C, with 0.5 ns, the same figures lie
+between 6.659 and 6.675 ns. The miss is therefore mostly in the bench's
+figure for one bit, and a run at ``refine = 10`` at fs and 0 C would settle
+it. With the bench's mean delay change the step at x = 4 would be 0.51 mV,
+and the model's 0.548 mV would be 7.5 % high.

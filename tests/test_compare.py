@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_compare.py   Delay model against the extracted line pair
+# test_compare.py   Delay model against the line pair and step bench
 # ---------------------------------------------------------------------------
 import csv
 import shutil

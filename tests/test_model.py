@@ -415,7 +415,7 @@ def test_corner_table_takes_skewed_corners_from_the_crossings(tmp_path):
 
 
 # The nine-stage schematic line of the same run is the second simulation.
-# The varactor's delay change misses it at fs below 37 C, see doc/delay_model.rst.
+# The varactor's delay change misses it at fs at 0 and 37 C.
 STEP_MISSED = {"fs_0c_1v00": "+15.4 %", "fs_37c_1v00": "+11.4 %"}
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# compare.py   Delay model against the extracted line pair
+# compare.py   Delay model against the line pair and step bench
 # ---------------------------------------------------------------------------
 import argparse
 import csv
@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import delay, line_pair
+from ..cells.varactor_bank import TRIMMED
 from .characterise import SKEWED
 from .line_pair import GAIN_INPUT, Job, Setting
 
@@ -25,11 +26,11 @@ UNITS = {"line_delay":     ("ns", 1e9),
          "largest_step":   ("mV", 1e3)}
 PAIR_FIGURES  = ("line_delay", "gain", "step")
 BENCH_FIGURES = ("line_delay", "gain", "varactor_delay", "largest_step")
-TRIMMED       = 7
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
-BENCH_NAMES = ("gain_x0_ns_mv", "step_mv", *(f"{line}_delay{k}" for line in ("plus", "minus") for k in range(8)))
+BENCH_NAMES = ("gain_x0_ns_mv", "step_mv", *(f"{line}_delay{k}" for line in ("plus", "minus")
+                                            for k in range(TRIMMED + 1)))
 
 
 class BenchError(ValueError):
