@@ -561,7 +561,9 @@ after the node has passed VDD/2 and moves the line little. The swing thus
 follows the skew, which the paper's fixed swing does not allow for, but the
 charge alone does not explain the gap at fs. The next CSIn gives back half
 of it at 0 C and none at 70 C, and the rest lies further down the line and
-was not traced.
+was not traced. The trip voltages and the charges to them agree with those
+of the extracted pair in ``doc/crossings_varactor.csv`` (0.994 V and
+11.8 fC at fs and 0 C, 0.494 V and 4.64 fC at sf and 0 C).
 
 The largest-step miss has the opposite sign to this term. The bench's
 delay change per bit at fs and 0 C scatters from 2.205 to 3.048 ns about
@@ -571,4 +573,7 @@ change it measures. At sf and 70 C, with 0.5 ns, the same figures lie
 between 6.659 and 6.675 ns. The miss is therefore mostly in the bench's
 figure for one bit, and a run at ``refine = 10`` at fs and 0 C would settle
 it. With the bench's mean delay change the step at x = 4 would be 0.51 mV,
-and the model's 0.548 mV would be 7.5 % high.
+and the model's 0.548 mV would be 7.5 % high. The stage split of the
+extracted pair (``doc/crossings_split.csv``) gives a change of 2.553 ns per
+bit and a step of 0.526 mV at fs and 0 C, against which the model is 4.2 %
+high.
