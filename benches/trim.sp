@@ -89,6 +89,28 @@ end
 set largest = "$&largest"
 echo trim supply $&supply
 
+* A fast line at 0 C spans too few of the temperature's steps (ff at 1.05 V,
+* 91 ns against 4 ns), so one conversion at all ones first holds the step to
+* a 120th of the slower line, as in the step bench. tt, ss and ff at 1.0 V
+* keep the temperature's step.
+save v(clk) v(xdut.outp) v(xdut.outn)
+stop when v(xdut.outp) > $&top when v(xdut.outn) > $&top
+tran 1n $&window 0 $largest
+delete all
+let plus_first  = -1
+let minus_first = -1
+meas tran plus_first when v(xdut.outp)=$&half rise=1
+meas tran minus_first when v(xdut.outn)=$&half rise=1
+if (plus_first < 0) | (minus_first < 0)
+  echo "Error: a line output did not cross VDD/2 within $&window s at all ones"
+  quit
+end
+let fine = (max(plus_first, minus_first) - lead - edge / 2) / (120 * refine)
+if $largest > fine
+  set largest = "$&fine"
+end
+echo "largest time step $largest s"
+
 * Vectors made in the const plot outlive every transient.
 setplot const
 let plus_word  = 0
