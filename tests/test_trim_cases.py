@@ -101,10 +101,26 @@ def test_injected_offset_moves_the_ranges_apart(nominal):
     assert down["range_minus_mv"] - nominal["range_minus_mv"] == pytest.approx(-3, abs=0.5)
 
 
-def test_calibration_either_side_of_a_step_boundary(nominal):
+@pytest.fixture(scope="module")
+def boundary(nominal):
     # three steps of VCDL+ put the boundary between x = 2 and 3
     step = nominal["next_step_mv"] * 1e-3
-    below, above = trim([3 * step - step / 4, 3 * step + step / 4])
+    return step, *trim([3 * step - step / 4, 3 * step + step / 4])
+
+
+def test_calibration_either_side_of_a_step_boundary(boundary):
+    _, below, above = boundary
     assert (below["calibrated_plus"], below["calibrated_minus"]) == (2, 0)
     assert (above["calibrated_plus"], above["calibrated_minus"]) == (3, 0)
     assert below["residual_steps"] < 1 and above["residual_steps"] < 1
+
+
+def test_detector_step_against_a_second_run(nominal, boundary):
+    """The run calibrated on x = 2 finds the trip point at x = 3 by its second search, and the run on x = 3 by its
+    first. Both runs see the same block, so the two differ by the difference of the injected offsets."""
+    step, below, above = boundary
+    from_below = below["trip_mv"] + below["next_step_detector_mv"]
+    from_above = above["trip_mv"] + step / 2 * 1e3
+    bound = below["next_step_uncertainty_mv"] - below["trip_uncertainty_mv"] + above["trip_uncertainty_mv"]
+    assert abs(from_below - from_above) <= bound + 1e-3
+    assert nominal["next_step_detector_mv"] == pytest.approx(nominal["next_step_mv"], rel=0.05)
