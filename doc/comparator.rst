@@ -228,7 +228,7 @@ Every row is met. The ff power leaves 5 % to its row and the ff step 14 %.
 The power budgets of the plan are missed by the drawn sizes. The ff step
 budget holds for the block without mismatch, but the worst of 40 mismatch
 samples of the pair is 1.82 mV (``doc/sizing.rst``, section 8). Both stay
-listed as ``misses:sizing_range_budget_ss``. With VCDL+ at x = 7 and inp
+listed as ``misses:sizing_power_step_budgets``. With VCDL+ at x = 7 and inp
 below inn (the fourth conversion of the decision bench) the decision took
 0.138, 0.691 and 0.071 us.
 
@@ -324,19 +324,24 @@ as not measured.
 8. Trim bench
 =============
 
-The trim bench (``benches/trim.sp`` with ``benches/trim_post.py``) runs
-once for each mismatch sample, 40 samples at each of tt, ss and ff in
-``signoff run``. It calibrates the sample by the binary search of the plan:
-with both inputs at VDD/2 and both words at all ones, conversion 0 decides
-which line is slower, and three more conversions clear 4, 2 and 1 further
-bits of that line, setting them again where the decision flips. The search
-runs in the control script as separate short transients. Five more
-conversions then bisect the phase detector's trip point at the calibrated
-words, and one transient on the step bench's clock takes a staircase of
-eleven conversions: both words cleared together to x = 1 to 7, then each
-line at x = 7 with the other at all ones, at 0 and +1 mV. Every decision is
-read 10 ns before the falling edge and 10 ns before the next rising edge,
-and a decision that changed voids the sample.
+The trim bench (``benches/trim.sp`` with ``benches/trim_post.py``) runs once
+for each mismatch sample, 40 samples at each of tt, ss and ff in ``signoff
+run``. It calibrates the sample by the binary search of the plan: with both
+inputs at VDD/2 and both words at all ones, conversion 0 decides which line
+is slower, and three more conversions clear 4, 2 and 1 further bits of that
+line, setting them again where the decision flips. The search runs in the
+control script as separate short transients. Five more conversions then
+bisect the phase detector's trip point at the calibrated words, and five
+after them bisect it at the next word, where the slower line has one more
+bit cleared (x = 6 where the calibration ended on x = 7). Each bisection
+starts from the calibration conversion at its words and 0 mV, probes 2 mV
+out (doubled until the decision changes), goes to the line-output trip point
+interpolated from those two conversions and closes in on the detector's own
+trip point. Last, one transient on the step bench's clock takes a staircase
+of eleven conversions: both words cleared together to x = 1 to 7, then each
+line at x = 7 with the other at all ones, at 0 and +1 mV. Every staircase
+decision is read 10 ns before the falling edge and 10 ns before the next
+rising edge, and a decision that changed voids the sample.
 
 The figures of a sample are defined in the following table.
 
@@ -348,20 +353,31 @@ The figures of a sample are defined in the following table.
    * - step_mv
      - largest of the 14 steps of both lines; the gain of a line at x = 0 and 7 comes from the range conversions
    * - next_step_mv
-     - step that the next bit of the slower line would make at the calibrated x (6 to 7 at x = 7)
+     - staircase step of the next bit of the slower line at the calibrated x (6 to 7 at x = 7)
+   * - next_step_detector_mv
+     - shift of the detector trip point from the calibrated words to the next word
+   * - next_step_uncertainty_mv
+     - half the final bracket of the first bisection plus that of the second
    * - range_plus_mv, range_minus_mv
-     - input at which the decision flips with that line at x = 7 and the other at all ones, as the line-output delay difference at 0 mV over the gain there, plus the sample's detector offset
+     - input at which the decision flips with that line at x = 7 and the other at all ones, which is the detector skew at the calibrated words less the line-output delay difference at 0 mV, over the gain at x = 7
    * - range_mv
      - the smaller of both ranges
    * - residual_steps
-     - detector trip point at the calibrated words over next_step_mv
+     - detector trip point at the calibrated words over next_step_detector_mv
+   * - residual_staircase_steps
+     - the same trip point over next_step_mv, printed for comparison only
    * - detector_offset_mv
-     - detector trip point less the line-output trip point at the calibrated words, applied with the gain at x = 7
+     - detector trip point less the line-output trip point at the calibrated words, which is the detector skew over the gain at those words
+
+The detector skew is a time, so it enters each range with that range's own
+gain at x = 7, and detector_offset_mv refers the same skew to the input with
+the gain at the calibrated words.
 
 The post script replays the calibration from the recorded decisions and
 fails the sample on a missing or garbled line, a changed decision, a trip
-point that the bisection did not bracket, or a range whose sign disagrees
-with the detector's own decision. Its arithmetic is held by
+point that a bisection did not bracket, a detector step that is not positive
+with both brackets at their worst, or a range whose sign disagrees with the
+detector's own decision. Its arithmetic is held by
 ``tests/test_trim_post.py``, which includes a sample set whose range_mv
 passes while one direction misses, and a largest step at bit 5 of the faster
 line.
@@ -400,19 +416,73 @@ three sigma of the samples, and a step or residual the worst sample.
      - 9.64
      - 6 at least
    * - residual, trim.residual_steps
+     - 0.968
+     - 0.961
+     - 0.882
+     - 1 at most
+
+The residual row was measured again after the second bisection was added,
+by ``signoff sim signoff/octd_comparator.toml trim --corner tt,ss,ff
+--samples 40 -j 2``. That run drew the same samples and gave every other
+figure of the table unchanged.
+
+Every trim row is met. The tightest are range_plus at tt, 0.77 mV over its
+row, and the residual, which reached 0.968 steps at tt. The detector's own
+trip moves with the words (about 0.15 ns at tt between x = 0 and 7), which
+limits the detector offset applied to the ranges to about 0.08 mV. With the
+earlier set tuned (varactor 4.2 um) the same bench gave a worst ff step of
+2.016 mV and missed the step_mismatch row.
+
+The residual is judged against the detector's own step, because the
+staircase step differs from it by a few percent in either direction, and a
+sample close to one step could otherwise be judged on the wrong side of the
+row. Where the calibration ends short of x = 7, the calibration conversion
+at the next word and 0 mV is one end of the second bracket, so the residual
+of such a sample stays under one step unless the two bisections contradict
+the calibration, which fails the sample. Only a calibration that ends on
+x = 7 can give a residual over one step, and such a sample also fails the
+hold check, because every staircase conversion then decides the same way.
+The post script fails a sample whose residual, taken over the corners of
+both brackets, lies on both sides of one step. No sample of the run above
+calibrated beyond x = 1.
+
+Both next steps of the same run are compared in the following table. The
+ratio is next_step_detector_mv over next_step_mv, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ratio, lowest to highest (%)
+     - -3.2 to +1.7
+     - -3.4 to +3.0
+     - -8.0 to +4.1
+   * - ratio, mean of 40 samples (%)
+     - -0.65
+     - -0.09
+     - -2.53
+   * - worst residual_steps
+     - 0.968 (sample 8)
+     - 0.961 (sample 31)
+     - 0.882 (sample 22)
+   * - residual_staircase_steps of the same sample
      - 0.955
      - 0.977
      - 0.862
-     - 1 at most
+   * - next_step_uncertainty_mv, highest
+     - 0.031
+     - 0.031
+     - 0.118
 
-Every trim row is met. The tightest are range_plus at tt, 0.77 mV over its
-row, and the residual, which reached 0.977 steps at ss. The residual of a
-sound sample can come close to one step, because the staircase step is
-about 1 % smaller than the shift of the trip point that the detector sees.
-The detector's own trip also moves with the words (about 0.15 ns at tt
-between x = 0 and 7), which limits the detector offset applied to the ranges
-to about 0.08 mV. With the earlier set tuned (varactor 4.2 um) the same
-bench gave a worst ff step of 2.016 mV and missed the step_mismatch row.
+The detector's step is on average the smaller one at tt and ff, and no
+sample's residual moved across one step between the two definitions. The
+second bisection closed to a half bracket of 15.6 uV or less in 118 of the
+120 samples. In ff samples 6 and 32 the detector tripped more than 125 uV
+from the line-output trip point and the half bracket stayed at 94 uV. These
+two samples give both ff extremes of the ratio.
 
 ``tests/test_trim_cases.py`` runs the bench on the extracted block at tt
 without mismatch. Both ranges agree within 5 % with a bisection of the
@@ -421,9 +491,13 @@ phase detector's decision at the same words (``tests/cases/trim_bisect.sp``,
 input offset of +3 mV and -3 mV moves the two ranges by about 3 mV in
 opposite directions, and an offset a quarter step either side of the
 boundary between x = 2 and 3 ends the calibration on x = 2 and x = 3 with a
-residual under one step. In the bench's development on tuned the +3 mV
-case moved the ranges by -2.73 and +3.02 mV, where a bisection showed 3.00
-mV, because the gain at x = 7 falls between 0 and 3 mV of input.
+residual under one step. Because both boundary runs see the same block, the
+second bisection of the run on x = 2 and the first of the run on x = 3 find
+the trip point at x = 3 at the same total input. They placed it 0.029 mV
+apart, within the 0.031 mV that both brackets allow. In the bench's
+development on tuned the +3 mV case moved the ranges by -2.73 and +3.02 mV,
+where a bisection showed 3.00 mV, because the gain at x = 7 falls between 0
+and 3 mV of input.
 
 The model's varactor sizing by eqs. 7 and 8 finds no width that meets both
 budgets (``doc/delay_model.rst``, section 6). With the kit's varactor spread
@@ -475,7 +549,7 @@ the following table.
      - 14.0954
      - 12.5911
      - 12.5907
-   * - residual_steps
+   * - residual_staircase_steps
      - 0.303476
      - 0.303505
      - 0.146637
@@ -497,6 +571,16 @@ user plus system times of samples 1 to 3 at each corner, from the decks that
 ``signoff run`` wrote for tuned38, rerun single-threaded three at a time on
 this machine (8 cores), in the way of section 7, and they carry the same
 spread of about a factor of 1.5 with the machine's load.
+
+These times predate the second bisection, whose five conversions add 2.7 to
+4.3 s of CPU to a sample at tt and 2.6 to 4.2 s at ff. They were read from
+the process's own CPU time before conversion 9 and after conversion 13, in
+the decks that ``signoff sim signoff/octd_comparator.toml trim --corner tt
+--samples 3`` (and ``--corner ff``) wrote, rerun single-threaded two at a
+time while other simulations shared the machine. The whole sample took 19.7
+to 26.9 s in the same runs. Over 40 samples at three corners the second
+bisection adds about 420 s of CPU, or about 3.5 min of wall time on two
+cores, to the figures below, which were measured before it.
 
 The whole ``signoff run signoff/octd_comparator.toml`` with the trim bench
 (DRC, LVS and extraction of seven cells, the power, decision and step benches
