@@ -388,10 +388,10 @@ model's error.
      - 6.664 / 6.669 (-0.1 %)
      - 2.411 / 2.475 (-2.6 %)
    * - fs, 0 C
-     - 262.9 / 265.1 (-0.8 %)
-     - 5.014 / 5.062 (-0.9 %)
-     - 2.741 / 2.534 (+8.2 %)
-     - 0.548 / 0.613 (-10.6 %)
+     - 262.9 / 264.9 (-0.8 %)
+     - 5.014 / 4.945 (+1.4 %)
+     - 2.741 / 2.556 (+7.2 %)
+     - 0.548 / 0.547 (+0.1 %)
    * - fs, 37 C
      - 160.1 / 162.0 (-1.1 %)
      - 2.517 / 2.498 (+0.8 %)
@@ -403,9 +403,11 @@ model's error.
      - 1.469 / 1.459 (+0.6 %)
      - 0.954 / 0.975 (-2.1 %)
 
-Three figures miss 10 %: the gain and the largest step at sf and 0 C, and
-the largest step at fs and 0 C. They are listed as crossing misses and are
-expected failures of ``tests/test_compare.py``.
+Two figures miss 10 %, the gain and the largest step at sf and 0 C. They
+are listed as a crossing miss and are an expected failure of
+``tests/test_compare.py``. The bench figures are those of the run of
+``make crossings`` on the step bench that holds its largest time step to a
+120th of the line (section 8.3).
 
 8.2 Gain at sf and 0 C
 ----------------------
@@ -565,15 +567,17 @@ was not traced. The trip voltages and the charges to them agree with those
 of the extracted pair in ``doc/crossings_varactor.csv`` (0.994 V and
 11.8 fC at fs and 0 C, 0.494 V and 4.64 fC at sf and 0 C).
 
-The largest-step miss has the opposite sign to this term. The bench's
+An earlier bench run, with the step bench's 4 ns largest time step at
+0 C, read a largest step of 0.613 mV at fs and 0 C, and the model missed it
+by -10.6 %. That miss had the opposite sign to this term. The bench's
 delay change per bit at fs and 0 C scatters from 2.205 to 3.048 ns about
 its mean of 2.534 ns, and the step row takes the bit at x = 4 (3.048 ns).
 The bench's largest internal time step at 0 C is 4 ns, longer than the
 change it measures. At sf and 70 C, with 0.5 ns, the same figures lie
-between 6.659 and 6.675 ns. The miss is therefore mostly in the bench's
-figure for one bit, and a run at ``refine = 10`` at fs and 0 C would settle
-it. With the bench's mean delay change the step at x = 4 would be 0.51 mV,
-and the model's 0.548 mV would be 7.5 % high. The stage split of the
+between 6.659 and 6.675 ns. The miss was therefore in the bench's figure for one bit. The step bench
+now holds its largest time step to a 120th of the line (2.2 ns here), and
+its figure of 0.547 mV is within 0.6 % of a run at a tenth of that step
+(``doc/crossings.rst``, section 4.1). The model's 0.548 mV is 0.1 % from it. The stage split of the
 extracted pair (``doc/crossings_split.csv``) gives a change of 2.553 ns per
 bit and a step of 0.526 mV at fs and 0 C, against which the model is 4.2 %
 high.

@@ -22,8 +22,7 @@ MEASURED = {"line_delay": 400e-9, "gain": 5e-6, "step": 0.8e-3}
 STAGES   = 18
 
 # Corners where the recorded comparison misses by more than 10 %
-MISSED = {"sf_0c_1v00": "gain +11.8 % and largest step -11.1 % against the step bench",
-          "fs_0c_1v00": "largest step -10.6 % against the step bench"}
+MISSED = {"sf_0c_1v00": "gain +11.8 % and largest step -11.1 % against the step bench"}
 
 
 class Swapped(Stage):
@@ -120,14 +119,14 @@ def test_swapped_bit_sense_fails(measured_tt):
 # gain            gain_x0_ns_mv                                    = 5.06185 ns/mV
 def test_bench_figures_by_hand():
     figures = compare.from_bench(compare.spec_step(VALUES, "fs_0c_1v00"), compare.bench_log(LOG))
-    assert figures["line_delay"] == pytest.approx(265.14145e-9, rel=1e-6)
-    assert figures["varactor_delay"] == pytest.approx(2.533707e-9, rel=1e-5)
-    assert figures["gain"] == pytest.approx(5.06185e-6, rel=1e-6)
-    assert figures["largest_step"] == pytest.approx(0.61319053101e-3, rel=1e-9)
+    assert figures["line_delay"] == pytest.approx(264.92225e-9, rel=1e-6)
+    assert figures["varactor_delay"] == pytest.approx(2.556229e-9, rel=1e-5)
+    assert figures["gain"] == pytest.approx(4.9445e-6, rel=1e-6)
+    assert figures["largest_step"] == pytest.approx(0.54721710131e-3, rel=1e-9)
 
 
 def test_spec_row_is_taken_by_exact_corner():
-    assert compare.spec_step(VALUES, "fs_0c_1v05") == pytest.approx(0.77263553742e-3)
+    assert compare.spec_step(VALUES, "fs_0c_1v05") == pytest.approx(0.67643597396e-3)
     with pytest.raises(compare.BenchError, match="0 step rows"):
         compare.spec_step(VALUES, "fs_0c")
 
@@ -141,13 +140,13 @@ def rewritten(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("step,fs_0c_1v00,0.61319053101,mV", "step,fs_0c_1v00,0.61319053101,mV\nstep,fs_0c_1v00,0.6,mV",
+    ("step,fs_0c_1v00,0.54721710131,mV", "step,fs_0c_1v00,0.54721710131,mV\nstep,fs_0c_1v00,0.6,mV",
      "2 step rows"),
-    ("0.61319053101,mV", "0.61319053101,ns", "not mV"),
-    ("0.61319053101,mV", "nan,mV", "not positive"),
-    ("0.61319053101,mV", "0,mV", "not positive"),
-    ("0.61319053101,mV", "-0.61319053101,mV", "not positive"),
-    ("0.61319053101,mV", "fail,mV", "is 'fail'"),
+    ("0.54721710131,mV", "0.54721710131,ns", "not mV"),
+    ("0.54721710131,mV", "nan,mV", "not positive"),
+    ("0.54721710131,mV", "0,mV", "not positive"),
+    ("0.54721710131,mV", "-0.54721710131,mV", "not positive"),
+    ("0.54721710131,mV", "fail,mV", "is 'fail'"),
     ("row,where,value,unit", "figure,corner,value,unit", "not a values.csv"),
 ])
 def test_garbled_spec_row_raises(tmp_path, old, new, message):
@@ -174,8 +173,9 @@ def test_log_without_a_figure_raises(tmp_path, name):
 
 def test_log_with_a_negative_delay_raises(tmp_path):
     path = tmp_path / "run.log"
-    path.write_text(LOG.read_text().replace("plus_delay7         =  2.474058e-07",
-                                            "plus_delay7         = -2.474058e-07"))
+    text = LOG.read_text()
+    assert "plus_delay7         =  2.470289e-07" in text
+    path.write_text(text.replace("plus_delay7         =  2.470289e-07", "plus_delay7         = -2.470289e-07"))
     with pytest.raises(compare.BenchError, match="not positive"):
         compare.bench_log(path)
 
@@ -190,7 +190,7 @@ def test_bench_reads_its_folder(tmp_path):
     run.mkdir(parents=True)
     shutil.copy(VALUES, tmp_path / "spec" / "values.csv")
     shutil.copy(LOG, run / "run.log")
-    assert compare.bench(tmp_path, "fs_0c_1v00")["largest_step"] == pytest.approx(0.61319053101e-3)
+    assert compare.bench(tmp_path, "fs_0c_1v00")["largest_step"] == pytest.approx(0.54721710131e-3)
 
 
 @pytest.mark.parametrize("steps", [[1.0e-3, 1.2e-3], [1.2e-3, 1.0e-3]])
