@@ -576,8 +576,9 @@ The bench's largest internal time step at 0 C is 4 ns, longer than the
 change it measures. At sf and 70 C, with 0.5 ns, the same figures lie
 between 6.659 and 6.675 ns. The miss was therefore in the bench's figure for one bit. The step bench
 now holds its largest time step to a 120th of the line (2.2 ns here), and
-its figure of 0.547 mV is within 0.6 % of a run at a tenth of that step
-(``doc/crossings.rst``, section 4.1). The model's 0.548 mV is 0.1 % from it. The stage split of the
+its figure of 0.547 mV is 3.2 % above a run at a tenth of that step
+(0.530 mV, ``doc/crossings.rst``, section 4.1). The model's 0.548 mV is
+0.1 % from the bench and 3.4 % above the finer run. The stage split of the
 extracted pair (``doc/crossings_split.csv``) gives a change of 2.553 ns per
 bit and a step of 0.526 mV at fs and 0 C, against which the model is 4.2 %
 high.
