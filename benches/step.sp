@@ -66,8 +66,8 @@ set celsius = "$&celsius"
 * Line delay
 * ---------------------------------------------------------------------------
 * One conversion at all ones sizes the clock, and stops once both outputs
-* are high. Its window of 5 us is about four times the ss line with the
-* varactors doubled. The high phase is twice the slower line, which covers
+* are high. Its window of 5 us holds the slowest line of every crossing
+* with the varactors doubled (3.85 us at sf, 0 C and 0.95 V). The high phase is twice the slower line, which covers
 * the doubled varactors (a line up to 1.34 times slower, at ss) in a clean
 * run, and a faulted run measures its own line. The low phase is half the
 * line and at least 100 ns, against a reset of 20 to 35 ns through the

@@ -329,7 +329,7 @@ are pending until the sizing round of step 7.
        stacked pfets are compared for leakage, offset, the sf step and the ss
        line delay.
      - In part. The leakage breakdown of the crossing study
-       (``doc/crossings.rst``) covers the device currents. The power rows at
+       (``doc/crossings.rst``, section 6) covers the device currents. The power rows at
        the fs corner kept in sign-off are pending (step 7).
    * - X3
      - The varactor's delay change as a share of the line is CSIp's share of
@@ -344,7 +344,9 @@ are pending until the sizing round of step 7.
        varactor's delay change is reported as a share of the CSIp half,
        beside a C-V sweep of one varactor and the next stage's trip point.
      - The stage-split and C-V tables of the crossing study
-       (``doc/crossings.rst``).
+       (``doc/crossings.rst``, sections 5.1 and 5.2). CSIp's share of the
+       line carries the spread, and the varactor's share of the CSIp half
+       moves by only 1.14.
    * - X4
      - A target of 1.6 for the step's spread (largest over smallest step
        across the crossings) puts the largest step and the range both exactly
@@ -358,7 +360,8 @@ are pending until the sizing round of step 7.
        included, which needs a spread of about 1.48 or less. It aims at 1.35
        and treats the step's temperature dependence as a target of its own.
      - In part. The step-spread table of the crossing study
-       (``doc/crossings.rst``) on tuned38. The same table on the sizes of
+       (``doc/crossings.rst``, section 2) on tuned38, 6.27 over every
+       crossing and 4.52 at 1.0 V. The same table on the sizes of
        step 7 is pending.
    * - X5
      - No power case was planned at ff and 1.05 V. The block draws 142.8 nW
@@ -374,7 +377,8 @@ are pending until the sizing round of step 7.
        strength is used only within the off-pfet width that this budget
        allows.
      - In part. The ff and fs crossings at the supply ends in the crossing
-       study (``doc/crossings.rst``). The highest-power corner kept in
+       study (``doc/crossings.rst``, sections 2 and 6), where ff at 70 C and
+       1.05 V draws 157.3 nW. The highest-power corner kept in
        sign-off is pending (step 7).
 
 4.1 Order of work
