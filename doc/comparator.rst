@@ -170,8 +170,11 @@ conversion, and the planted fault varactor_width_doubled fails the step row
 at every corner (2.11 to 3.01 mV in the fault run of ``signoff run`` on the
 tuned38 sizes).
 
-The step bench uses the line pair runner's largest time steps (1 ns at tt,
-4 ns at ss and 0.5 ns at ff). At 52 kHz a time point costs 3 to 4 ms and the
+The step and trim benches use the line pair runner's largest time steps
+(1 ns at tt, 4 ns at ss and 0.5 ns at ff), held to a 120th of the slower
+line. The second bound acts only at the fast crossings at 0 C, where a 4 ns
+step read the gain of a 91 ns line as noise, and leaves tt, ss and ff
+unchanged (``doc/crossings.rst``, section 4.1). At 52 kHz a time point costs 3 to 4 ms and the
 lines are quiet for all but about 1 us of each 19.2 us period, so the two
 52 kHz benches take coarser steps. Power uses 40, 40 and 20 ns with
 ``.option xmu=0.49``, which damps the trapezoidal ringing of the supply
