@@ -78,6 +78,7 @@ sizes:
 characterise: build extract
 	$(PYTHON) -m ligand_timing.model.characterise --extracted build/extracted/delay_line.spice
 
+# compare takes the skewed corners' step bench from make crossings.
 compare: extract
 	$(PYTHON) -m ligand_timing.model.compare --output doc/model_vs_ngspice.csv
 

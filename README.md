@@ -46,8 +46,23 @@ of one stage at tt, ss and ff with the extracted wiring of `delay_line`, and
 its figures are held to the extracted `line_pair` within 10 %:
 
     make characterise   # rewrites ligand_timing/model/characterisation.json
-    make compare        # rewrites doc/model_vs_ngspice.csv
+    make compare        # rewrites doc/model_vs_ngspice.csv, after make crossings
     make systematic     # rewrites doc/systematic_offset.csv, the pair without mismatch
+
+The characterisation also covers sf and fs at 0, 37 and 70 C, which it reads
+from `signoff/crossings.toml`, and `make compare` takes the step bench at
+those corners from the crossing runs below.
+
+## Corner crossings
+
+`make crossings` runs the power, decision and step benches at the 32 corner
+crossings of `signoff/crossings.toml` (five process corners at 0 and 70 C and
+0.95, 1.0 and 1.05 V, and sf and fs at 37 C), then the trim bench with 10
+samples at the six worst, and rewrites `doc/crossings_benches.csv` and
+`doc/crossings_trim.csv`. It takes about 16 minutes on 5 cores (`JOBS=5`) and
+is not part of `make test`. The study and its mechanism are in
+`doc/crossings.rst`, and every crossing that misses a row is a `crossings:` row
+of `signoff/pending`.
 
 The device sizes that every cell draws are in `ligand_timing/sizing.json`,
 written by `python3 -m ligand_timing.model.sets NAME` from a set of the offset
