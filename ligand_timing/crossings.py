@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+from .figures import number
 
 CONFIG = "signoff/crossings.toml"
 BENCH_ROWS = ("power", "decision_time", "step")
@@ -19,16 +20,6 @@ LINE = re.compile(r"step bench at \S+ C: line (\S+) s,")
 GAIN = re.compile(r"^gain_x0_ns_mv = (\S+)$", re.M)
 TRIM_SAMPLE = re.compile(r"(?P<corner>\w+) sample (?P<sample>\d+)")
 TRIM_SPREAD = re.compile(r"(?P<corner>\w+), 3sigma of (?P<samples>\d+) samples")
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what}: '{text}' is not finite")
-    return value
 
 
 # ---------------------------------------------------------------------------

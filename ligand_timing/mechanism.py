@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import figures
 from .corners import model_library
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -68,13 +69,7 @@ CORNERS = {corner_name(p, t): (p, t) for p in PROCESSES for t in TEMPERATURES}
 
 
 def number(word, what):
-    try:
-        value = float(word)
-    except ValueError:
-        raise MechanismError(f"{what}: '{word}' is not a number") from None
-    if not math.isfinite(value):
-        raise MechanismError(f"{what}: '{word}' is not finite")
-    return value
+    return figures.number(word, what, MechanismError)
 
 
 def tagged(text, tag):
