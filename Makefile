@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views extract test pytest signoff crossings guard-ring sizes characterise compare systematic floorplan clean
+.PHONY: all install build views extract test pytest signoff crossings attempt attempt-trim guard-ring sizes characterise compare systematic floorplan clean
 
 all: install views
 
@@ -61,6 +61,34 @@ crossings: build extract
 	  --corner $$(cat $(CROSSINGS)/worst.txt)
 	$(PYTHON) -m ligand_timing.crossings table --benches $(CROSSINGS)/benches --trim $(CROSSINGS)/trim \
 	  --output doc/crossings_benches.csv --trim-output doc/crossings_trim.csv
+
+# A size set of ligand_timing/model/sets.py drawn in its own folder and run
+# at the signed-off corners and every crossing. attempt-trim adds the trim
+# bench after it, with 40 samples at tt, ss and ff and 10 at the six worst crossings
+# of the drawn set.
+SET        ?= tuned38
+ATTEMPT    := build/attempts/$(SET)
+DRAWN_WORST := fs_0c_0v95,fs_37c_1v00,fs_70c_0v95,sf_70c_1v05,ff_70c_1v05,sf_37c_1v00
+ATTEMPT_TABLE = $(PYTHON) -m ligand_timing.crossings table --signed --benches $(ATTEMPT)/benches \
+	  --output doc/attempts/$(SET)_benches.csv
+
+attempt:
+	$(PYTHON) -m ligand_timing.build --set $(SET) --gds $(ATTEMPT)/gds --spice $(ATTEMPT)/netlist
+	-signoff sim signoff/crossings.toml power decision step -D views=$(ATTEMPT) -j $(JOBS) \
+	  --out $(ATTEMPT)/benches --corner tt,ss,ff,$$($(PYTHON) -m ligand_timing.crossings corners)
+	mkdir -p doc/attempts
+	$(ATTEMPT_TABLE) --command "make attempt SET=$(SET)"
+
+attempt-trim:
+	-signoff sim signoff/crossings.toml trim -D views=$(ATTEMPT) --samples 40 -j $(JOBS) \
+	  --out $(ATTEMPT)/trim_signed --corner tt,ss,ff
+	-signoff sim signoff/crossings.toml trim -D views=$(ATTEMPT) --samples 10 -j $(JOBS) \
+	  --out $(ATTEMPT)/trim --corner $(DRAWN_WORST)
+	$(ATTEMPT_TABLE) --trim $(ATTEMPT)/trim --trim-corners $(DRAWN_WORST) \
+	  --trim-output doc/attempts/$(SET)_trim.csv --command "make attempt-trim SET=$(SET)"
+	$(PYTHON) -m ligand_timing.crossings table --signed --benches $(ATTEMPT)/benches --output /dev/null \
+	  --trim $(ATTEMPT)/trim_signed --trim-corners tt,ss,ff --trim-output doc/attempts/$(SET)_trim_signed.csv \
+	  --command "make attempt-trim SET=$(SET)"
 
 # ---------------------------------------------------------------------------
 # Own checks

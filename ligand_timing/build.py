@@ -26,9 +26,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the GDS and SPICE views of every cell.")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--spice", default="netlist")
+    parser.add_argument("--set", help="a size set of ligand_timing/model/sets.py in place of sizing.json")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    for name in build_all(args.gds, args.spice, args.cells):
+    sizes = None
+    if args.set:
+        from .model.sets import SETS, sizes_of
+        if args.set not in SETS:
+            parser.error(f"no size set {args.set}")
+        sizes = sizes_of(args.set)
+    for name in build_all(args.gds, args.spice, args.cells, sizes):
         print(f"built {name}")
 
 

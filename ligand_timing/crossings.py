@@ -259,8 +259,15 @@ def main(argv=None):
     parser.add_argument("--trim", help="signoff sim folder of the trim runs")
     parser.add_argument("--output", default="doc/crossings_benches.csv")
     parser.add_argument("--trim-output", default="doc/crossings_trim.csv")
+    parser.add_argument("--signed", action="store_true",
+                        help="the signed-off corners of --limits too, ahead of the crossings")
+    parser.add_argument("--trim-corners", help="corners whose trim figures must be there, in place of the worst six")
+    parser.add_argument("--command", default="make crossings (python3 -m ligand_timing.crossings table)",
+                        help="the command named in the tables")
     arguments = parser.parse_args(argv)
     corners = crossing_corners(arguments.config)
+    if arguments.signed:
+        corners = {**crossing_corners(arguments.limits), **corners}
 
     if arguments.action == "corners":
         print(",".join(corners))
@@ -273,14 +280,15 @@ def main(argv=None):
         return 0
 
     bounds = limits(arguments.limits)
-    command = "make crossings (python3 -m ligand_timing.crossings table)"
+    command = arguments.command
     write_benches(table, corners, bounds, arguments.output, command)
     ratio, largest, smallest = spread(table)
     print(f"step spread {ratio:.2f}: {table[largest]['step']:.3f} mV at {largest} over "
           f"{table[smallest]['step']:.3f} mV at {smallest}")
     if arguments.trim:
         summary = trim_figures(read_values(Path(arguments.trim) / "spec" / "values.csv"), corners)
-        absent = [name for name in worst(table, corners) if name not in summary]
+        expected = arguments.trim_corners.split(",") if arguments.trim_corners else worst(table, corners)
+        absent = [name for name in expected if name not in summary]
         if absent:
             raise ValueError(f"no trim figures at {', '.join(absent)}")
         write_trim(summary, bounds, arguments.trim_output, command)

@@ -52,6 +52,12 @@ SETS = {
                 "switch_nw": 1.2, "switch_nl": 0.6, "switch_pw": 2.0, "switch_pl": 1.5, "var_w": 3.4},
     "tuned2": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
                "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.6},
+    "csin_fast": {"starve_nw": 12.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                  "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 3.8},
+    "long_switch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                    "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 3.8},
+    "narrow_long_switch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                           "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 2.0, "var_w": 3.8},
 }
 
 
