@@ -932,6 +932,101 @@ the schematic line at fs (11 % at 0 C), where the next stage trips near VDD
 the schematic line misses by +15.4 % at fs and 0 C and +11.4 % at fs and
 37 C for that reason.
 
+5.6 gm/Id of the starving devices
+---------------------------------
+
+The delay of a line stage is set by its two starving devices, the nfet
+(starve_nw x starve_nl) and the pfet (starve_pw x starve_pl) of
+``ligand_timing/sizing.json``, whose gates sit at VDD/2. Each is run alone at
+every process, at 0 C and 70 C and at 0.95, 1.0 and 1.05 V, with its drain
+at VDD/2 and its source and body on its rail
+(``python3 -m ligand_timing.leakage starving``,
+``benches/crossings/starving_op.sp``, ``doc/crossings_starving.csv``).
+gm/Id is taken twice, from the model's gm at the operating point and from
+the log of the drain current with the gate moved 5 mV either way. The two
+figures must agree within 5 % at every crossing, or the command fails and
+no table is written. They agree within 0.30 % (fs_70c_1v05, pfet). The
+figures at 1.0 V are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (C)
+     - nfet gm/Id (1/V)
+     - pfet gm/Id (1/V)
+     - nfet Vth (V)
+     - pfet \|Vth\| (V)
+   * - tt
+     - 0
+     - 22.57
+     - 17.32
+     - 0.506
+     - 0.522
+   * - tt
+     - 70
+     - 17.18
+     - 11.31
+     - 0.446
+     - 0.392
+   * - ss
+     - 0
+     - 23.93
+     - 19.24
+     - 0.528
+     - 0.615
+   * - ss
+     - 70
+     - 18.41
+     - 14.34
+     - 0.468
+     - 0.485
+   * - ff
+     - 0
+     - 21.05
+     - 14.03
+     - 0.485
+     - 0.428
+   * - ff
+     - 70
+     - 15.88
+     - 8.57
+     - 0.425
+     - 0.299
+   * - sf
+     - 0
+     - 20.31
+     - 21.50
+     - 0.475
+     - 0.676
+   * - sf
+     - 70
+     - 15.28
+     - 15.93
+     - 0.415
+     - 0.546
+   * - fs
+     - 0
+     - 24.47
+     - 11.22
+     - 0.537
+     - 0.361
+   * - fs
+     - 70
+     - 18.91
+     - 7.12
+     - 0.477
+     - 0.232
+
+Over the 30 crossings the nfet's gm/Id runs from 13.72 /V (sf_70c_1v05) to
+25.83 /V (fs_0c_0v95), a factor of 1.88, and the pfet's from 6.67 /V
+(fs_70c_1v05) to 22.74 /V (sf_0c_0v95), a factor of 3.41. gm/Id falls as
+VDD rises, because the gate overdrive rises with it. The pfet's threshold
+at fs and 70 C reads 0.232 V here, against 0.170 V for the 2 x 1 um device
+at \|VDS\| = 1 V of section 1. In weak inversion gm/Id is 1/(n UT), so with
+n from 1.2 to 1.8 and UT = 23.5 mV at 0 C the nfet at ss_0c_0v95 must read
+23.6 to 35.5 /V. It reads 25.34 /V, which ``tests/test_leakage.py`` holds.
+
 6. Leakage
 ==========
 

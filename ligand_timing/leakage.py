@@ -3,24 +3,28 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import sizing
 from .corners import model_library
 from .model.line_pair import FAILURE, NUMBER, RunError, simulate
 
-ROOT         = Path(__file__).resolve().parent.parent
-DEVICE_DECK  = ROOT / "benches" / "crossings" / "device_op.sp"
-LEAKAGE_DECK = ROOT / "benches" / "crossings" / "leakage.sp"
-SCHEMATIC    = ROOT / "netlist"
-EXTRACTED    = ROOT / "build" / "extracted" / "octd_comparator.spice"
-CELLS        = ["starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair",
-                "phase_detector", "octd_comparator"]
-DEVICES_CSV  = ROOT / "doc" / "crossings_devices.csv"
-LEAKAGE_CSV  = ROOT / "doc" / "crossings_leakage.csv"
+ROOT          = Path(__file__).resolve().parent.parent
+DEVICE_DECK   = ROOT / "benches" / "crossings" / "device_op.sp"
+LEAKAGE_DECK  = ROOT / "benches" / "crossings" / "leakage.sp"
+STARVING_DECK = ROOT / "benches" / "crossings" / "starving_op.sp"
+SCHEMATIC     = ROOT / "netlist"
+EXTRACTED     = ROOT / "build" / "extracted" / "octd_comparator.spice"
+CELLS         = ["starved_inverter_n", "starved_inverter_p", "varactor_bank", "delay_line", "line_pair",
+                 "phase_detector", "octd_comparator"]
+DEVICES_CSV   = ROOT / "doc" / "crossings_devices.csv"
+LEAKAGE_CSV   = ROOT / "doc" / "crossings_leakage.csv"
+STARVING_CSV  = ROOT / "doc" / "crossings_starving.csv"
 
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 DEVICE_TEMP  = 70.0
@@ -35,6 +39,12 @@ SETTLED      = 0.01
 # rails.
 DECIDED      = 0.1
 RUN_LIMIT    = 1800
+TEMPERATURES = (0.0, 70.0)
+SUPPLIES     = (0.95, 1.0, 1.05)
+STARVING     = ("starve_nw", "starve_nl", "starve_pw", "starve_pl")
+# The operating point's gm/Id and that of the nudged gates must agree within
+# this share, or one of the two is wrong.
+AGREEMENT    = 0.05
 
 FETS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}
 CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(\d+)c_(\d)v(\d\d)$")
@@ -53,6 +63,15 @@ def parse_corner(name):
     if not match:
         raise LeakageError(f"corner {name!r} is not named PROCESS_TEMPc_XvYY")
     return match.group(1), float(match.group(2)), float(f"{match.group(3)}.{match.group(4)}")
+
+
+def corner_name(process, temp, vdd):
+    """Crossing name such as ss_0c_0v95."""
+    return f"{process}_{temp:g}c_" + f"{vdd:.2f}".replace(".", "v")
+
+
+def starving_corners():
+    return [corner_name(p, t, v) for p in PROCESSES for t in TEMPERATURES for v in SUPPLIES]
 
 
 def header(process, temp, vdd, netlists=()):
@@ -229,6 +248,61 @@ def parse_device(text):
     return figures
 
 
+def parse_starving(text):
+    """Id, gm, Vth and both figures of gm/Id (1/V) of the two starving fets from starving_op.sp output."""
+    found, nudge = {}, None
+    for line in tagged(text, "starving"):
+        words = line.split()
+        if words[:1] == ["nudge"] and nudge is None:
+            nudge = numbers(words[1:], 1, line)[0]
+            continue
+        if len(words) < 2 or words[0] not in ("nfet", "pfet") or words[1] not in ("op", "up", "down"):
+            raise LeakageError(f"unparsed line: starving {line}")
+        key = (words[0], words[1])
+        if key in found:
+            raise LeakageError(f"{words[0]} {words[1]} reported twice")
+        found[key] = numbers(words[2:], 3 if words[1] == "op" else 1, line)
+    missing = [f"{f} {s}" for f in ("nfet", "pfet") for s in ("op", "up", "down") if (f, s) not in found]
+    if nudge is None:
+        missing.append("nudge")
+    if missing:
+        raise LeakageError(f"no figure for {', '.join(missing)}")
+    if not nudge > 0:
+        raise LeakageError(f"nudge {nudge} V must be positive")
+
+    figures = {}
+    for fet in ("nfet", "pfet"):
+        current, gm, vth = found[(fet, "op")]
+        up, down = found[(fet, "up")][0], found[(fet, "down")][0]
+        if not (current > 0 and gm > 0 and up > current > down > 0):
+            raise LeakageError(f"{fet}: currents {down}, {current} and {up} A and gm {gm} S must be positive "
+                               f"and rise with |VGS|")
+        figures[fet] = {"id": current, "gm": gm, "vth": abs(vth), "gm_id": gm / current,
+                        "swept": (math.log(up) - math.log(down)) / (2 * nudge)}
+    return figures
+
+
+def mismatch(first, second):
+    """Gap between two figures as a share of the smaller, so the order does not matter."""
+    if not (first > 0 and second > 0):
+        raise LeakageError(f"figures {first} and {second} must be positive")
+    return abs(first - second) / min(first, second)
+
+
+def check_agreement(figures, limit=AGREEMENT):
+    """Raises where the two figures of gm/Id of a device differ by more than limit."""
+    failed = []
+    for corner, devices in figures.items():
+        for fet, figure in devices.items():
+            gap = mismatch(figure["gm_id"], figure["swept"])
+            if gap > limit:
+                failed.append(f"{corner} {fet}: {figure['gm_id']:.3f} against {figure['swept']:.3f} /V "
+                              f"({100 * gap:.1f} %)")
+    if failed:
+        raise LeakageError(f"gm/Id from gm and from the nudged gates differ by more than {100 * limit:g} % at "
+                           + "; ".join(failed))
+
+
 def square_law(figure, on=0.5):
     """On current from gm and vth as a square law gives it, gm (|VGS| - |Vth|) / 2."""
     return figure["gm"] * (on - figure["vth"]) / 2
@@ -351,6 +425,23 @@ def run_device(process, out):
         raise LeakageError(f"{process}: {error}") from error
 
 
+def sizes_spice(sizes):
+    return "".join(f".param {key} = {sizes[key]:g}\n" for key in STARVING)
+
+
+def run_starving(corner, out, sizes):
+    process, temp, vdd = parse_corner(corner)
+    folder = Path(out) / "starving" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(process, temp, vdd))
+    (folder / "sizes.spice").write_text(sizes_spice(sizes))
+    text = simulate(STARVING_DECK.read_text(), "starving_op", keep=folder, limit=RUN_LIMIT)
+    try:
+        return parse_starving(text)
+    except LeakageError as error:
+        raise LeakageError(f"{corner}: {error}") from error
+
+
 def run_leakage(corner, netlist, out, devices):
     process, temp, vdd = parse_corner(corner)
     folder = Path(out) / "leakage" / f"{corner}_{netlist}"
@@ -391,6 +482,23 @@ def device_rows(figures):
                          "gm_us": f"{figure['gm'] * 1e6:.3f}",
                          "vth_v": f"{figure['vth']:.4f}",
                          "square_law_ua": f"{square_law(figure) * 1e6:.3f}"})
+    return rows
+
+
+def starving_rows(figures):
+    rows = []
+    for corner, devices in figures.items():
+        process, temp, vdd = parse_corner(corner)
+        for fet in ("nfet", "pfet"):
+            figure = devices[fet]
+            rows.append({"corner": corner, "process": process, "temp_c": f"{temp:g}", "vdd_v": f"{vdd:.2f}",
+                         "device": fet,
+                         "id_ua": f"{figure['id'] * 1e6:.4f}",
+                         "gm_us": f"{figure['gm'] * 1e6:.4f}",
+                         "gm_id_per_v": f"{figure['gm_id']:.3f}",
+                         "gm_id_difference_per_v": f"{figure['swept']:.3f}",
+                         "mismatch_pct": f"{100 * mismatch(figure['gm_id'], figure['swept']):.2f}",
+                         "vth_v": f"{figure['vth']:.4f}"})
     return rows
 
 
@@ -441,8 +549,8 @@ def write_csv(path, rows, command):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ligand_timing.leakage",
-                                     description="Single-device check and leakage breakdown at the crossings")
-    parser.add_argument("what", choices=("devices", "breakdown"))
+                                     description="Single-device checks and leakage breakdown at the crossings")
+    parser.add_argument("what", choices=("devices", "breakdown", "starving"))
     parser.add_argument("--corner", action="append", help="crossing such as fs_70c_1v00, repeatable")
     parser.add_argument("--out", default="build/leakage", help="folder for the runs")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -454,6 +562,20 @@ def main(argv=None):
             figures = dict(zip(PROCESSES, pool.map(lambda p: run_device(p, args.out), PROCESSES)))
             rows = device_rows(figures)
             write_csv(DEVICES_CSV, rows, command)
+        elif args.what == "starving":
+            corners = args.corner or starving_corners()
+            for corner in corners:
+                parse_corner(corner)
+            sizes = sizing.load()
+            figures = dict(zip(corners, pool.map(lambda c: run_starving(c, args.out, sizes), corners)))
+            rows = starving_rows(figures)
+            for row in rows:
+                print("  ".join(f"{value}" for value in row.values()))
+
+            # A table whose two figures disagree is not written.
+            check_agreement(figures)
+            write_csv(STARVING_CSV, rows, command)
+            return 0
         else:
             corners = args.corner or list(BREAKDOWN)
             for corner in corners:

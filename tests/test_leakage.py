@@ -2,25 +2,28 @@
 # test_leakage.py   Leakage breakdown and single-device check
 # ---------------------------------------------------------------------------
 import csv
+import math
 from pathlib import Path
 
 import pytest
 
 from ligand_timing import leakage
-from ligand_timing.leakage import (Device, LeakageError, by_group, group_of, largest, parse_corner, parse_device,
-                                   parse_leakage, probe_files, schematic_devices, square_law)
+from ligand_timing.leakage import (Device, LeakageError, by_group, check_agreement, group_of, largest, parse_corner,
+                                   parse_device, parse_leakage, parse_starving, probe_files, schematic_devices,
+                                   square_law)
 
-CASES   = Path(__file__).parent / "cases"
-STACK   = CASES / "leakage_stack.txt"
-PFET    = "sky130_fd_pr__pfet_01v8_lvt"
-NFET    = "sky130_fd_pr__nfet_01v8_lvt"
-DEVICES = [Device("xdut.xpair.xplus.xp0.xm0p_0", PFET, "vdd", "inp", "xdut.xpair.xplus.xp0.head", "vdd"),
-           Device("xdut.xpair.xplus.xp0.xm1p", PFET, "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid0",
-                  "xdut.xpair.xplus.xp0.head", "vdd"),
-           Device("xdut.xpair.xplus.xp0.xm2n", NFET, "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid0", "vss", "vss"),
-           Device("xdut.xdetector.xupper.xbuf_p", PFET, "xdut.xdetector.xupper.qn", "xdut.xdetector.q", "vdd",
-                  "vdd"),
-           Device("xdut.xpair.xplus.xn1.xm2p", PFET, "vdd", "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid1", "vdd")]
+CASES    = Path(__file__).parent / "cases"
+STACK    = CASES / "leakage_stack.txt"
+STARVING = CASES / "starving_tt_0c_1v00.txt"
+PFET     = "sky130_fd_pr__pfet_01v8_lvt"
+NFET     = "sky130_fd_pr__nfet_01v8_lvt"
+DEVICES  = [Device("xdut.xpair.xplus.xp0.xm0p_0", PFET, "vdd", "inp", "xdut.xpair.xplus.xp0.head", "vdd"),
+            Device("xdut.xpair.xplus.xp0.xm1p", PFET, "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid0",
+                   "xdut.xpair.xplus.xp0.head", "vdd"),
+            Device("xdut.xpair.xplus.xp0.xm2n", NFET, "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid0", "vss", "vss"),
+            Device("xdut.xdetector.xupper.xbuf_p", PFET, "xdut.xdetector.xupper.qn", "xdut.xdetector.q", "vdd",
+                   "vdd"),
+            Device("xdut.xpair.xplus.xn1.xm2p", PFET, "vdd", "xdut.xpair.xplus.st0", "xdut.xpair.xplus.mid1", "vdd")]
 
 
 @pytest.fixture
@@ -193,6 +196,63 @@ def test_garbled_device_output_raises(old, new):
     assert old in text
     with pytest.raises(LeakageError):
         parse_device(text.replace(old, new))
+
+
+# ---------------------------------------------------------------------------
+# Starving fets
+# ---------------------------------------------------------------------------
+def test_starving_output():
+    figures = parse_starving(STARVING.read_text())
+    nfet, pfet = figures["nfet"], figures["pfet"]
+    assert nfet["gm_id"] == pytest.approx(4.20128e-05 / 1.86108e-06)
+    assert nfet["swept"] == pytest.approx(math.log(2.08155e-06 / 1.66115e-06) / 0.01)
+    assert pfet["id"] == pytest.approx(8.63313e-07)
+    assert pfet["vth"] == pytest.approx(0.52159)
+    check_agreement({"tt_0c_1v00": figures})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("starving nfet op 1.86108E-06 4.20128E-05 0.506019\n", ""),
+    ("starving pfet down 7.915E-07\n", ""),
+    ("starving nudge 0.005\n", ""),
+    ("starving nfet up 2.08155E-06", "starving nfet up 2.08155E-0x"),
+    ("starving pfet op 8.63313E-07 1.49496E-05 0.52159", "starving pfet op 8.63313E-07 1.49496E-05"),
+    ("starving pfet up 9.41078E-07", "starving pfet up 7.0E-07"),
+    ("starving end\n", ""),
+])
+def test_garbled_starving_output_raises(old, new):
+    text = STARVING.read_text()
+    assert old in text
+    with pytest.raises(LeakageError):
+        parse_starving(text.replace(old, new))
+
+
+@pytest.mark.parametrize("first, second, agrees", [
+    (20.0, 20.98, True),
+    (20.98, 20.0, True),
+    (20.0, 21.02, False),
+    (21.02, 20.0, False),
+])
+def test_agreement_limit(first, second, agrees):
+    figures = {"sf_70c_1v00": {"pfet": {"gm_id": first, "swept": second}}}
+    if agrees:
+        check_agreement(figures)
+    else:
+        with pytest.raises(LeakageError, match="sf_70c_1v00 pfet"):
+            check_agreement(figures)
+
+
+def test_committed_gm_id_in_weak_inversion():
+    # gm/Id = 1/(n UT) in weak inversion, with n from 1.2 to 1.8 and UT =
+    # 23.5 mV at 0 C. A factor of 2 or a wrong unit lands outside.
+    rows = committed(leakage.STARVING_CSV)
+    assert len(rows) == 60
+    found = [r for r in rows if (r["corner"], r["device"]) == ("ss_0c_0v95", "nfet")]
+    assert len(found) == 1
+    thermal = 0.0235
+    assert 1 / (1.8 * thermal) < float(found[0]["gm_id_per_v"]) < 1 / (1.2 * thermal)
+    for row in rows:
+        assert leakage.mismatch(float(row["gm_id_per_v"]), float(row["gm_id_difference_per_v"])) < leakage.AGREEMENT
 
 
 # ---------------------------------------------------------------------------
