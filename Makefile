@@ -69,7 +69,7 @@ crossings: build extract
 SET        ?= tuned38
 ATTEMPT    := build/attempts/$(SET)
 DRAWN_WORST := fs_0c_0v95,fs_37c_1v00,fs_70c_0v95,sf_70c_1v05,ff_70c_1v05,sf_37c_1v00
-ATTEMPT_TABLE = $(PYTHON) -m ligand_timing.crossings table --signed --benches $(ATTEMPT)/benches \
+ATTEMPT_TABLE = $(PYTHON) -m ligand_timing.crossings table --signed --voids --benches $(ATTEMPT)/benches \
 	  --output doc/attempts/$(SET)_benches.csv
 
 attempt:
@@ -86,7 +86,7 @@ attempt-trim:
 	  --out $(ATTEMPT)/trim --corner $(DRAWN_WORST)
 	$(ATTEMPT_TABLE) --trim $(ATTEMPT)/trim --trim-corners $(DRAWN_WORST) \
 	  --trim-output doc/attempts/$(SET)_trim.csv --command "make attempt-trim SET=$(SET)"
-	$(PYTHON) -m ligand_timing.crossings table --signed --benches $(ATTEMPT)/benches --output /dev/null \
+	$(PYTHON) -m ligand_timing.crossings table --signed --voids --benches $(ATTEMPT)/benches --output /dev/null \
 	  --trim $(ATTEMPT)/trim_signed --trim-corners tt,ss,ff --trim-output doc/attempts/$(SET)_trim_signed.csv \
 	  --command "make attempt-trim SET=$(SET)"
 

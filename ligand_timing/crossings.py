@@ -56,8 +56,13 @@ def read_values(path):
     return rows
 
 
-def bench_figures(rows, corners):
-    """Power, decision time and step of every corner; a missing or repeated figure fails."""
+def bench_figures(rows, corners, voids=()):
+    """Power, decision time and step of every corner; a missing or repeated figure fails.
+
+    A row named in voids may lack its figure, which is then None and counts
+    as missed. A bench voids its run where the block gives a wrong decision
+    or no line output, which a size set under study can do.
+    """
     table = {name: {} for name in corners}
     for row, where, value in rows:
         if row not in BENCH_ROWS or where not in table:
@@ -66,6 +71,8 @@ def bench_figures(rows, corners):
             raise ValueError(f"{row} at {where} twice")
         table[where][row] = value
     for name, figures in table.items():
+        for row in voids:
+            figures.setdefault(row, None)
         missing = [row for row in BENCH_ROWS if row not in figures]
         if missing:
             raise ValueError(f"no {', '.join(missing)} at {name}")
@@ -191,7 +198,7 @@ def missed(figures, names, bounds):
             raise ValueError(f"no limit for row {row}")
         low, high = bounds[row]
         value = figures[figure]
-        if (low is not None and value < low) or (high is not None and value > high):
+        if value is None or (low is not None and value < low) or (high is not None and value > high):
             result.append(row)
     return result
 
@@ -213,15 +220,43 @@ TRIM_NAMES = (("step_mismatch", "step_mv"), ("range", "range_mv"), ("range_plus"
               ("range_minus", "range_minus_mv"), ("residual", "residual_steps"))
 
 
-def load_benches(folder, corners):
+LOGGED = {"power": ("power", "power_nw"), "decision_time": ("decision", "decision_us")}
+
+
+def logged_figure(folder, row, corner):
+    """A row's figure from its run log, or None where the run printed none.
+
+    signoff leaves every figure of a row out of values.csv once one of its
+    runs printed none, so the other corners are read from their logs.
+    """
+    bench, name = LOGGED[row]
+    log = Path(folder) / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"no {bench} bench log at {log}")
+    found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.M)
+    if len(found) > 1:
+        raise ValueError(f"{log}: {name} printed {len(found)} times")
+    return number(found[0], str(log)) if found else None
+
+
+def load_benches(folder, corners, voids=()):
     folder = Path(folder)
-    table = bench_figures(read_values(folder / "spec" / "values.csv"), corners)
+    rows = read_values(folder / "spec" / "values.csv")
+    for row in voids:
+        if not any(name == row for name, _, _ in rows):
+            rows += [(row, corner, value) for corner in corners
+                     if (value := logged_figure(folder, row, corner)) is not None]
+    table = bench_figures(rows, corners, voids)
     for name, figures in table.items():
         log = folder / "spec" / "step" / name / "run.log"
         if not log.is_file():
             raise FileNotFoundError(f"no step bench log at {log}")
         figures["line_ns"], figures["gain_ns_mv"] = step_log(log.read_text(), str(log))
     return table
+
+
+def shown(value, form):
+    return "void" if value is None else format(value, form)
 
 
 def write_benches(table, corners, bounds, output, command):
@@ -232,8 +267,8 @@ def write_benches(table, corners, bounds, output, command):
                          "line_ns", "gain_ns_mv", "missed"))
         for name, figures in table.items():
             process, vdd, temp = corners[name]
-            writer.writerow((name, process, f"{temp:g}", f"{vdd:g}", f"{figures['power']:.1f}",
-                             f"{figures['decision_time']:.3f}", f"{figures['step']:.3f}",
+            writer.writerow((name, process, f"{temp:g}", f"{vdd:g}", shown(figures["power"], ".1f"),
+                             shown(figures["decision_time"], ".3f"), f"{figures['step']:.3f}",
                              f"{figures['line_ns']:.1f}", f"{figures['gain_ns_mv']:.3f}",
                              " ".join(missed(figures, BENCH_NAMES, bounds))))
 
@@ -262,6 +297,8 @@ def main(argv=None):
     parser.add_argument("--signed", action="store_true",
                         help="the signed-off corners of --limits too, ahead of the crossings")
     parser.add_argument("--trim-corners", help="corners whose trim figures must be there, in place of the worst six")
+    parser.add_argument("--voids", action="store_true",
+                        help="list a power or decision run that printed no figure as missed, in place of failing")
     parser.add_argument("--command", default="make crossings (python3 -m ligand_timing.crossings table)",
                         help="the command named in the tables")
     arguments = parser.parse_args(argv)
@@ -274,7 +311,7 @@ def main(argv=None):
         return 0
     if not arguments.benches:
         parser.error("--benches is needed")
-    table = load_benches(arguments.benches, corners)
+    table = load_benches(arguments.benches, corners, ("power", "decision_time") if arguments.voids else ())
     if arguments.action == "worst":
         print(",".join(worst(table, corners)))
         return 0

@@ -83,6 +83,23 @@ def test_a_crossing_without_a_figure_fails():
         crossings.bench_figures(rows, corners)
 
 
+def test_a_void_decision_is_missed_only_where_voids_are_allowed():
+    corners = {"fs_0c_1v00": CORNERS["fs_0c_1v00"]}
+    rows = [("power", "fs_0c_1v00", 80.0), ("step", "fs_0c_1v00", 1.0)]
+    with pytest.raises(ValueError, match="no decision_time at fs_0c_1v00"):
+        crossings.bench_figures(rows, corners)
+    figures = crossings.bench_figures(rows, corners, ("power", "decision_time"))["fs_0c_1v00"]
+    assert figures["decision_time"] is None
+    assert crossings.missed(figures, crossings.BENCH_NAMES, BOUNDS) == ["decision_time"]
+
+
+def test_a_void_step_fails_even_where_voids_are_allowed():
+    corners = {"fs_0c_1v00": CORNERS["fs_0c_1v00"]}
+    rows = [("power", "fs_0c_1v00", 80.0), ("decision_time", "fs_0c_1v00", 0.3)]
+    with pytest.raises(ValueError, match="no step at fs_0c_1v00"):
+        crossings.bench_figures(rows, corners, ("power", "decision_time"))
+
+
 def test_a_figure_given_twice_fails():
     corners = {"fs_0c_1v00": CORNERS["fs_0c_1v00"]}
     rows = [(row, "fs_0c_1v00", 1.0) for row in crossings.BENCH_ROWS] + [("power", "fs_0c_1v00", 2.0)]
@@ -304,3 +321,44 @@ def test_every_named_trim_corner_must_have_figures(tmp_path):
     assert (tmp_path / "trim.csv").read_text().splitlines()[2].startswith("fs_0c_0v95,2,1.200,")
     with pytest.raises(ValueError, match="no trim figures at sf_70c_1v05"):
         run_table(tmp_path, benches, *named, "--trim-corners", "fs_0c_0v95,sf_70c_1v05")
+
+
+def void_folder(tmp_path, decisions):
+    """Bench folder whose values table lost the decision row, as signoff leaves it after one void run."""
+    folder = bench_folder(tmp_path, list(decisions))
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
+                              if not line.startswith("decision_time,")))
+    for corner, text in decisions.items():
+        if text is not None:
+            log = folder / "spec" / "decision" / corner / "run.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(text)
+    return folder
+
+
+def test_a_void_decision_run_reads_the_other_corners_from_their_logs(tmp_path):
+    folder = void_folder(tmp_path, {"fs_0c_0v95": "decision_us = 4.19e-01\n",
+                                    "sf_70c_1v05": "decision_plus_us = 0.26\n"})
+    corners = {name: CORNERS[name] for name in ("fs_0c_0v95", "sf_70c_1v05")}
+    table = crossings.load_benches(folder, corners, ("power", "decision_time"))
+    assert table["fs_0c_0v95"]["decision_time"] == 0.419
+    assert table["sf_70c_1v05"]["decision_time"] is None
+    with pytest.raises(ValueError, match="no decision_time at fs_0c_0v95"):
+        crossings.load_benches(folder, corners)
+
+
+def test_a_void_decision_without_its_log_fails(tmp_path):
+    folder = void_folder(tmp_path, {"fs_0c_0v95": "decision_us = 4.19e-01\n", "sf_70c_1v05": None})
+    corners = {name: CORNERS[name] for name in ("fs_0c_0v95", "sf_70c_1v05")}
+    with pytest.raises(FileNotFoundError, match="no decision bench log"):
+        crossings.load_benches(folder, corners, ("power", "decision_time"))
+
+
+@pytest.mark.parametrize("text, error", [("decision_us = 0.4\ndecision_us = 0.5\n", "printed 2 times"),
+                                         ("decision_us = 0.4x\n", "is not a number")])
+def test_a_garbled_decision_log_fails(tmp_path, text, error):
+    folder = void_folder(tmp_path, {"fs_0c_0v95": text, "sf_70c_1v05": "decision_us = 0.3\n"})
+    corners = {name: CORNERS[name] for name in ("fs_0c_0v95", "sf_70c_1v05")}
+    with pytest.raises(ValueError, match=error):
+        crossings.load_benches(folder, corners, ("power", "decision_time"))
