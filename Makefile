@@ -69,25 +69,23 @@ crossings: build extract
 SET        ?= tuned38
 ATTEMPT    := build/attempts/$(SET)
 DRAWN_WORST := fs_0c_0v95,fs_37c_1v00,fs_70c_0v95,sf_70c_1v05,ff_70c_1v05,sf_37c_1v00
-ATTEMPT_TABLE = $(PYTHON) -m ligand_timing.crossings table --signed --voids --benches $(ATTEMPT)/benches \
-	  --output doc/attempts/$(SET)_benches.csv
+ATTEMPT_TABLE = $(PYTHON) -m ligand_timing.crossings table --signed --voids --benches $(ATTEMPT)/benches
 
 attempt:
 	$(PYTHON) -m ligand_timing.build --set $(SET) --gds $(ATTEMPT)/gds --spice $(ATTEMPT)/netlist
 	-signoff sim signoff/crossings.toml power decision step -D views=$(ATTEMPT) -j $(JOBS) \
 	  --out $(ATTEMPT)/benches --corner tt,ss,ff,$$($(PYTHON) -m ligand_timing.crossings corners)
 	mkdir -p doc/attempts
-	$(ATTEMPT_TABLE) --command "make attempt SET=$(SET)"
+	$(ATTEMPT_TABLE) --output doc/attempts/$(SET)_benches.csv --command "make attempt SET=$(SET)"
 
 attempt-trim:
 	-signoff sim signoff/crossings.toml trim -D views=$(ATTEMPT) --samples 40 -j $(JOBS) \
 	  --out $(ATTEMPT)/trim_signed --corner tt,ss,ff
 	-signoff sim signoff/crossings.toml trim -D views=$(ATTEMPT) --samples 10 -j $(JOBS) \
 	  --out $(ATTEMPT)/trim --corner $(DRAWN_WORST)
-	$(ATTEMPT_TABLE) --trim $(ATTEMPT)/trim --trim-corners $(DRAWN_WORST) \
+	$(ATTEMPT_TABLE) --output /dev/null --trim $(ATTEMPT)/trim --trim-corners $(DRAWN_WORST) \
 	  --trim-output doc/attempts/$(SET)_trim.csv --command "make attempt-trim SET=$(SET)"
-	$(PYTHON) -m ligand_timing.crossings table --signed --voids --benches $(ATTEMPT)/benches --output /dev/null \
-	  --trim $(ATTEMPT)/trim_signed --trim-corners tt,ss,ff --trim-output doc/attempts/$(SET)_trim_signed.csv \
+	$(ATTEMPT_TABLE) --output /dev/null --trim $(ATTEMPT)/trim_signed --trim-corners tt,ss,ff --trim-output doc/attempts/$(SET)_trim_signed.csv \
 	  --command "make attempt-trim SET=$(SET)"
 
 # ---------------------------------------------------------------------------
