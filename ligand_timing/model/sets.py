@@ -58,6 +58,20 @@ SETS = {
                     "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 3.8},
     "narrow_long_switch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
                            "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 2.0, "var_w": 3.8},
+    "csin_faster": {"starve_nw": 18.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                    "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 3.8},
+    "csin_light": {"starve_nw": 18.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                   "switch_nw": 1.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 1.0, "var_w": 3.8},
+    "narrow_switch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                      "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 1.0, "switch_pl": 1.0, "var_w": 3.8},
+    "long_starving": {"starve_nw": 12.0, "starve_nl": 2.0, "starve_pw": 24.0, "starve_pl": 2.0,
+                      "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 3.8},
+    "wider_long_switch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                          "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 1.5, "switch_pl": 2.0, "var_w": 3.8},
+    "long_switches": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                      "switch_nw": 2.0, "switch_nl": 2.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 3.8},
+    "long_switch_var": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                        "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 4.4},
 }
 
 
