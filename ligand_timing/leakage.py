@@ -442,12 +442,12 @@ def run_starving(corner, out, sizes):
         raise LeakageError(f"{corner}: {error}") from error
 
 
-def run_leakage(corner, netlist, out, devices):
+def run_leakage(corner, netlist, out, devices, schematic=SCHEMATIC):
     process, temp, vdd = parse_corner(corner)
     folder = Path(out) / "leakage" / f"{corner}_{netlist}"
     folder.mkdir(parents=True, exist_ok=True)
     if netlist == "schematic":
-        netlists = [SCHEMATIC / f"{cell}.spice" for cell in CELLS]
+        netlists = [Path(schematic) / f"{cell}.spice" for cell in CELLS]
         saves, probes = probe_files(devices)
     else:
         if not EXTRACTED.is_file():
