@@ -586,8 +586,327 @@ nW) all miss the step ratio and the ff step, and the pfet switches of L =
 no set tried holds the pair under 120 nW with the other budgets. The miss is
 listed in ``misses:sizing_power_step_budgets``.
 
-9. Reproduction
-===============
+9. Round for the crossings
+==========================
+
+The drawn set meets every row at tt, ss and ff but not at the crossings of
+the specification's ranges (``doc/crossings.rst``). Its step spreads from
+0.441 mV (fs_0c_0v95) to 2.765 mV (sf_70c_1v05), a factor of 6.27, and its
+power reaches 284.0 nW at fs_70c_1v05. Every row at every crossing needs a
+spread of about 1.48 or less and the off-pfet leakage at fs and 70 C cut by
+more than half. This round tried sizes alone against both.
+
+9.1 Why sizes move the spread so little
+---------------------------------------
+
+The input moves the current of both starving devices of every stage, while
+one varactor loads only the CSIp output. With t_n and t_p the delays of the
+CSIn and CSIp halves of a stage, g_n and g_p the gm/Id of their starving
+devices, and r the share of the CSIp charge that one varactor adds, the step
+is about
+
+    step = r / (g_p + g_n t_n / t_p)
+
+where the pair's gain is the sum of t_n g_n + t_p g_p over the stages and
+one varactor adds r t_p to one line. The gm/Id of the starving devices over
+the 30 crossings is given in ``doc/crossings.rst``, section 5.6. The pfet's
+runs from 6.67 /V at fs_70c_1v05 to 22.74 /V at sf_0c_0v95 (3.41 times),
+because its threshold at VDD/2 falls from 0.68 V to 0.23 V, and the nfet's
+from 13.72 to 25.83 /V (1.88 times).
+
+A stage in which CSIp sets the whole delay (t_n / t_p near 0) has a step of
+r / g_p, which spreads as the pfet's gm/Id does, 3.41 times at a fixed r,
+with its largest step at the fast-p corners. The second term holds the fs
+step down only while CSIn is slow there, and t_n / t_p follows the pfet over
+nfet current ratio, which moves about 100 times between sf at 70 C and fs at
+0 C (``doc/crossings_starving.csv``). So a faster CSIn moves the largest step
+from sf at 70 C to fs and ff at 70 C, and a slower one lowers the fs step
+further. No ratio of the two strengths brings the spread near 1.48, and
+each crossing's supply end moves gm/Id too (it falls as VDD rises, at every
+process). The runs below agree with this.
+
+9.2 Exploration
+---------------
+
+Ten sets were drawn from tuned38 by changing one or two sizes (sets of
+``ligand_timing/model/sets.py``, drawn with ``python3 -m ligand_timing.build
+--set NAME``). Each passed the floorplan's checks and Magic's extraction and
+was run with the power, decision and step benches at tt, ss and ff and at
+five crossings (``signoff sim signoff/crossings.toml power decision step
+--corner tt,ss,ff,fs_0c_0v95,sf_70c_1v05,fs_70c_1v05,ff_70c_1v05,sf_0c_0v95``
+on the set's views). Their steps and the two powers at 70 C and 1.05 V are
+given in the following table, with the spread over those eight corners and
+the octd_comparator area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Change from tuned38
+     - Step tt, ss, ff (mV)
+     - Step fs_0c_0v95, sf_70c_1v05 (mV)
+     - Spread
+     - Power fs_70c_1v05, ff_70c_1v05 (nW)
+     - Area (um2)
+   * - tuned38
+     - none
+     - 1.333, 1.475, 1.726
+     - 0.441, 2.765
+     - 6.27
+     - 284.0, 157.3
+     - 3747
+   * - csin_fast
+     - M0n 12 x 1
+     - 2.353, 1.872, 3.733
+     - 0.688, 2.850
+     - 7.57
+     - 283.1, 157.6
+     - 3747
+   * - csin_faster
+     - M0n 18 x 1
+     - 2.896, 1.875, 5.909
+     - 0.933, 2.863
+     - 8.32
+     - 283.4, 157.4
+     - 4635
+   * - csin_light
+     - M0n 18 x 1, switches 1 x 1
+     - 4.872, 2.059, 17.144
+     - 2.253, 4.098
+     - 10.57
+     - 254.1, 121.3
+     - 4796
+   * - long_starving
+     - M0n 12 x 2, M0p 24 x 2
+     - 2.697, 1.885, 4.070
+     - 0.843, 3.380
+     - 6.34
+     - 284.8, 159.3
+     - 8508
+   * - narrow_switch
+     - pfet switches 1 x 1
+     - 1.596, 1.723, 2.617
+     - 0.660, 3.363
+     - 5.63
+     - 272.1, 139.3
+     - 3909
+   * - long_switch
+     - pfet switches 2 x 2
+     - 1.076, 1.172, 1.719
+     - 0.415, 2.278
+     - 5.94
+     - 204.6, 151.0
+     - 4232
+   * - long_switches
+     - every switch 2 x 2
+     - 0.801, 0.947, 1.318
+     - 0.318, 1.922
+     - 6.08
+     - 233.2, 180.2
+     - 4232
+   * - long_switch_var
+     - pfet switches 2 x 2, varactor 4.4
+     - 1.234, 1.306, 1.982
+     - 0.459, 2.521
+     - 6.23
+     - 207.8, 153.9
+     - 4232
+   * - wider_long_switch
+     - pfet switches 1.5 x 2
+     - 1.280, 1.322, 2.337
+     - 0.496, 2.646
+     - 6.97
+     - 180.7, 134.0
+     - 4393
+   * - narrow_long_switch
+     - pfet switches 1 x 2
+     - 1.695, 1.511, 3.729
+     - 0.601, 3.322
+     - 9.57
+     - 158.2, 116.5
+     - 4393
+
+A faster CSIn raised the step at every corner and most at ff and fs at 70
+C, as section 9.1 expects. csin_light also gave a wrong decision at
+fs_0c_0v95. Longer pfet switches cut the fs leakage, but their gates load both
+outputs, which slows the line and
+lowers every step. A narrower pfet switch cuts the leakage further but
+raises the step at ff by up to 2.2 times, because the switch then drops a
+share of the supply in series with M0p (section 8). No set of the
+exploration brings the spread under 5.6. The pfet switches can't be drawn
+longer than 2 um, because the M1n pad then comes too near the first M0n pad
+(``ParameterError`` of the floorplan at switch_pl = 3).
+
+9.3 Attempts
+------------
+
+Three sets were run at the signed-off corners and every crossing with ``make
+attempt SET=NAME`` (``doc/attempts/NAME_benches.csv``). csin_fast is the
+method's first candidate, a stage in which CSIp sets more of the delay.
+long_switch is the set of least spread, and narrow_long_switch the one of
+least leakage. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tuned38
+     - csin_fast
+     - long_switch
+     - narrow_long_switch
+   * - Spread over every crossing
+     - 6.27
+     - 9.39
+     - 5.94
+     - 9.57
+   * - Step, least and largest (mV)
+     - 0.441 (fs_0c_0v95), 2.765 (sf_70c_1v05)
+     - 0.688 (fs_0c_0v95), 6.457 (ss_0c_1v05)
+     - 0.415 (fs_0c_0v95), 2.464 (ff_70c_1v05)
+     - 0.601 (fs_0c_0v95), 5.749 (ff_70c_1v05)
+   * - Corners over the step row
+     - 6
+     - 21, tt and ff among them
+     - 3
+     - 13, ff among them
+   * - Power, largest (nW)
+     - 284.0 (fs_70c_1v05)
+     - 283.1 (fs_70c_1v05)
+     - 204.6 (fs_70c_1v05)
+     - 158.2 (fs_70c_1v05)
+   * - Corners over the power row
+     - 4
+     - 4
+     - 4
+     - 1
+   * - Decision, slowest (us)
+     - 2.816 (sf_0c_0v95)
+     - 2.805 (sf_0c_0v95)
+     - 3.545 (sf_0c_0v95)
+     - 2.946 (sf_0c_0v95)
+   * - Wrong decisions at 2 mV
+     - none
+     - tt_0c_0v95
+     - tt_0c_1v05
+     - none
+   * - Power tt, ff (nW)
+     - 83.2, 142.8
+     - 84.6, 142.8
+     - 102.8, 134.7
+     - 81.0, 105.2
+   * - Area (um2)
+     - 3747
+     - 3747
+     - 4232
+     - 4393
+
+csin_fast and narrow_long_switch miss the step row at ff, a signed-off
+corner, so their trim was not run. csin_fast and long_switch give a wrong
+decision at 2 mV in one tt crossing at 0 C with both words at all ones,
+where tuned38 gives the right one at every crossing. long_switch was run
+with the trim bench as well, by the two ``signoff sim`` commands of ``make
+attempt-trim``. At tt,
+ss and ff with 40 samples its worst step is 1.855 mV at ff and its worst
+residual 0.982 steps at tt, but its ranges at tt fall to 5.51, 5.26 and
+5.27 mV at 3 sigma (range, range_plus and range_minus) against 6 mV,
+because its nominal tt step is 19 % smaller than that of tuned38. At the six
+worst crossings of tuned38 with 10 samples one run failed (fs_70c_0v95,
+sample 6, ngspice's time step too small), so signoff judged no trim figure of those
+crossings and the table step of ``make attempt-trim`` stops there. No trim
+table of the round is committed.
+
+9.4 Outcome
+-----------
+
+tuned38 stays drawn. None of the three attempts meets a crossing row that
+it misses without missing a signed-off row or a crossing row that it meets.
+The rows that stay missed are listed as out of reach on ``signoff/pending``,
+each with the best figure of the round:
+
+- the step at the crossings, 2.464 mV at best (long_switch), against 2 mV,
+  with a spread of 5.94 against the 1.48 needed;
+- the ranges at the fs crossings, which need about 1.3 mV of step at
+  fs_0c_0v95, where the round reached 0.688 mV (csin_fast) at a cost of
+  6.457 mV at ss_0c_1v05;
+- the power at fs and 70 C, 158.2 nW at best at 1.05 V (narrow_long_switch),
+  against 150 nW, at a cost of 3.729 mV of step at ff.
+
+The spread is set by the pfet's gm/Id and by the n/p skew, neither of which
+a size changes, so the next round needs a change to the stage, which goes
+through the design review first. The off-pfet variants of section 9.5 show
+how much of the power each device holds.
+
+9.5 Off-pfet variants
+---------------------
+
+The off pfets were compared on the schematic, each variant a copy of the
+netlists with the named devices changed (``python3 -m ligand_timing.variants``,
+``doc/offpfet_variants.csv``). The generator draws M2p at the size of M1p and
+the detector's pfets at 0.42 x 1 um, and the stack adds a device, so none of
+these was drawn. Static power is the average of the reset and hold
+states. The schematic lacks the extracted wiring, so its power bench reads
+266.7 nW at fs_70c_1v05 where the extracted block reads 284.0 nW, and its sf
+step 3.31 mV where the block reads 2.77 mV. The figures are given in the
+following table, with the ranges at ss over 10 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Static fs, ff at 70 C, 1.05 V (nW)
+     - Power bench fs, ff (nW)
+     - Step sf_70c_1v05 (mV)
+     - ss line (ns)
+     - ss range, range_plus, range_minus (mV)
+   * - as drawn
+     - 176.9, 53.6
+     - 266.7, 140.4
+     - 3.31
+     - 707
+     - 8.33, 7.02, 9.30
+   * - M2p 0.42 x 2
+     - 107.9, 33.0
+     - 189.8, 111.6
+     - 3.93
+     - 618
+     - 11.39, 9.66, 8.95
+   * - M1p 2 x 2
+     - 123.0, 36.7
+     - 228.2, 139.0
+     - 3.37
+     - 772
+     - 8.50, 7.86, 8.13
+   * - M1p and M2p 2 x 2
+     - 69.0, 19.7
+     - 186.4, 134.1
+     - 2.68
+     - 924
+     - 6.27, 5.08, 5.68
+   * - M1p as two 2 x 1 in series
+     - 128.7, 38.8
+     - 234.9, 142.1
+     - 3.97
+     - 769
+     - 9.32, 10.36, 9.27
+   * - detector pfets 0.42 x 2
+     - 160.7, 49.2
+     - 251.6, 137.4
+     - 3.23
+     - 710
+     - 8.17, 6.99, 8.46
+
+M1p sets the leakage of the reset state and M2p that of the hold state (171.6
+and 182.1 nW at fs as drawn), so each device alone halves at best the
+average. Both at L = 2 um cut the static power at fs to 69.0 nW, but the
+power bench still reads 186.4 nW, because the longer gates add switching
+power, and the ss line grows by 31 % and range_plus falls under 6 mV. The
+stack leaks more than the 2 x 2 um device in the reset state. The detector's
+pfets hold about 16 nW at fs. No variant brings the power bench at fs and
+70 C under 150 nW, so the power row needs both less leakage and less
+switched capacitance, which sizes of these devices alone do not give.
+
+10. Reproduction
+================
 
 ``doc/sizing_results.csv`` and ``doc/sizing_table.rst`` are written by the
 command named on their first lines, run from the project root, and every run

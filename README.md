@@ -12,8 +12,9 @@ in `signoff/pending`.
 
 The comparator block `octd_comparator` holds the line pair and the phase
 detector in one ring (`doc/comparator.rst`). Its power, decision and step
-benches (`benches/`) run on the extracted block at tt, ss and ff in
-`signoff run`.
+benches (`benches/`) run on the extracted block at tt, ss and ff and at three
+corner crossings in `signoff run`, which ends in `SIGNOFF OPEN` while the
+crossing misses of the pending list stand.
 
 The cells of a line abut as rows and share the edges of their guard rings,
 and the two lines of `line_pair` are mirrored about the axis that carries the
@@ -63,6 +64,13 @@ samples at the six worst, and rewrites `doc/crossings_benches.csv` and
 is not part of `make test`. The study and its mechanism are in
 `doc/crossings.rst`, and every crossing that misses a row is a `crossings:` row
 of `signoff/pending`.
+
+    make attempt SET=NAME        # one size set at tt, ss, ff and every crossing, doc/attempts/NAME_benches.csv
+    make attempt-trim SET=NAME   # after it, the trim bench at tt, ss, ff and the six worst crossings
+
+An attempt draws the set of `ligand_timing/model/sets.py` into
+`build/attempts/NAME/` and leaves the drawn views alone (about 5 minutes on
+6 cores for `make attempt`). The rounds are in `doc/sizing.rst`, section 9.
 
 The device sizes that every cell draws are in `ligand_timing/sizing.json`,
 written by `python3 -m ligand_timing.model.sets NAME` from a set of the offset
