@@ -398,7 +398,9 @@ other fs crossings were not run with the trim bench. Their steps of 0.55 to
 1.19 mV give seven steps of 3.8 to 8.3 mV, against which a 3 sigma offset of
 about 3 mV leaves every one of them near or under the 6 mV range, so the
 range must be taken as missed at every fs crossing until a run shows
-otherwise.
+otherwise. fs_70c_1v05 has since run in ``signoff run`` with 10 samples
+(``doc/comparator.rst``, section 9), where range, range_plus and range_minus
+read 5.03, 4.39 and 4.90 mV at 3 sigma, so it misses them too.
 
 4. Benches at the crossings
 ===========================
@@ -1151,6 +1153,11 @@ table.
      - model step within 10 % of the schematic line
      - +15.4 % at fs, 0 C
 
+The step, range and power cases stay listed as out of reach after the
+three attempts of the sizing round for the crossings (``doc/sizing.rst``,
+section 9). Three crossings also run in every ``signoff run``, so that CI
+holds the figures there (``doc/comparator.rst``, section 9).
+
 8. What the next sizing round must change
 =========================================
 
@@ -1170,3 +1177,11 @@ M1p and M2p carry 87 % of the leakage and the phase detector's pfets 12 %.
 Longer, narrower or stacked off pfets must be weighed against the sf step
 and the ss line delay, and the power must hold at ff and fs at 70 C and
 1.05 V.
+
+The sizing round of ``doc/sizing.rst``, section 9, tried both with sizes
+alone. A faster CSIn raised the step at every corner and most at the fast-p
+corners, as the pfet's gm/Id of section 5.6 predicts, and no set of the
+round brought the spread under 5.6 over its corners or 5.94 over every
+crossing. Longer and narrower pfet switches cut the fs power to 158.2 nW at
+best, at a cost of the ff step. The drawn set stays tuned38, and the next
+round needs a change to the stage.
