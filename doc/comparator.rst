@@ -127,7 +127,8 @@ leaves the bank's outline unchanged, so every area is the same for both sets.
 ==========
 
 Three benches under ``benches/`` run on the extracted block in ``signoff
-run``, at tt (37 C), ss (0 C) and ff (70 C), all at 1.0 V. Every bench holds
+run``, at tt (37 C), ss (0 C) and ff (70 C), all at 1.0 V, and at three
+crossing corners (section 9). Every bench holds
 the input common mode at VDD/2, tells its corner from the temperature, and
 voids its run with an ``Error`` line when a line output does not cross VDD/2
 in a conversion. The benches are described in the following table.
@@ -595,3 +596,102 @@ commit c4e8e70) the spec group took 901 s and the faults 42 s, the whole
 ``.ci/run`` with installation, build, extraction and the test suite (2 min
 47 s) took 18 min 42 s of wall time and 34 min 36 s of CPU, and the verdict
 was SIGNOFF PASS, within the 60 minutes that CI allows.
+
+9. Crossing corners
+===================
+
+Three crossings of the specification's ranges run in every ``signoff run``
+beside tt, ss and ff, one for each mechanism by which the drawn set misses
+a row there (``doc/crossings.rst``). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, temperature, supply
+     - Mechanism
+   * - fs_0c_0v95
+     - fs, 0 C, 0.95 V
+     - smallest step, so the least range
+   * - sf_70c_1v05
+     - sf, 70 C, 1.05 V
+     - largest step
+   * - fs_70c_1v05
+     - fs, 70 C, 1.05 V
+     - highest power, from the off-pfet leakage
+
+The power, decision and step benches run at every corner, so the locked
+power and step rows hold there too. Each misses at one crossing corner and
+stands on the pending list as ``octd_comparator:spec:power`` and
+``octd_comparator:spec:step``. Two rows of the project's own, power_held and
+step_held, hold the same limits at every other corner, so that a loss at tt,
+ss or ff still fails the run. The planted fault varactor_width_doubled is
+judged on step_held. The trim bench runs at the three crossing corners with
+10 samples each, judged by rows of the project's own with the limits of the
+locked trim rows. Where a crossing corner misses a trim row, that row is a
+stretch row, printed and listed as a ``crossings:`` case, and where it meets
+it, the row is binding. The figures of the run are given in the following
+table (``signoff run signoff/octd_comparator.toml``, spec/values.csv, with
+the crossing corners and rows of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fs_0c_0v95
+     - sf_70c_1v05
+     - fs_70c_1v05
+     - Row
+   * - power_nw
+     - 83.4
+     - 90.5
+     - 284.0 (missed)
+     - 150 at most
+   * - decision_us
+     - 0.419
+     - 0.190
+     - 0.099
+     - 5 at most
+   * - step_mv
+     - 0.441
+     - 2.765 (missed)
+     - 1.186
+     - 2 at most
+   * - trim step_mv, worst of 10
+     - 0.596
+     - 3.111 (missed)
+     - 1.282
+     - 2 at most
+   * - range_mv, 3 sigma of 10
+     - -0.91 (missed)
+     - 16.93
+     - 5.03 (missed)
+     - 6 at least
+   * - range_plus_mv, 3 sigma of 10
+     - -1.72 (missed)
+     - 15.57
+     - 4.39 (missed)
+     - 6 at least
+   * - range_minus_mv, 3 sigma of 10
+     - -2.54 (missed)
+     - 16.43
+     - 4.90 (missed)
+     - 6 at least
+   * - residual_steps, worst of 10
+     - 0.931
+     - 0.779
+     - 0.932
+     - 1 at most
+
+The verdict is SIGNOFF OPEN, with only the two pending rows failing. The
+sizing round for the crossings found no size set that mends these misses
+(``doc/sizing.rst``, section 9).
+
+The crossing corners add 9 bench runs and 30 trim samples to the run. The
+whole ``signoff run signoff/octd_comparator.toml`` took 8 min 37 s of wall
+time and 54 min 41 s of CPU (user plus system, ``/usr/bin/time``) on this
+machine's 8 cores, while two other simulations held two cores each for part
+of the time. Pinned to two cores (``taskset -c 0,1``) it took 46 min 50 s of
+wall time and 57 min 42 s of CPU, but another study's simulations shared
+those two cores for about half of the run, so that figure is high. The
+figure of a whole ``.ci/run`` on two cores is given in section 9.1.

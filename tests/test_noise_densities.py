@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_noise_densities.py   Noise deck parser, fit and hand check
 # ---------------------------------------------------------------------------
+import csv
 import math
 from pathlib import Path
 
@@ -113,3 +114,27 @@ def test_finger_sums_in_noise_vectors():
     assert ("(onoise.m.xn.xm0n_0.msky130_fd_pr__nfet_01v8_lvt.id + "
             "onoise.m.xn.xm0n_1.msky130_fd_pr__nfet_01v8_lvt.id)") in expanded
     assert expanded.endswith("onoise.m.xn.xm1n.msky130_fd_pr__nfet_01v8_lvt")
+
+
+# ---------------------------------------------------------------------------
+# Committed table against the hand figure
+# ---------------------------------------------------------------------------
+TABLE = Path(__file__).resolve().parent.parent / "doc" / "noise_densities.csv"
+
+
+def table_rows():
+    with open(TABLE) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    return {(row["corner"], row["half"]): row for row in csv.DictReader(lines)}
+
+
+# The kit's pfet_01v8_lvt takes its thermal noise from its own noise model
+# (tnoimod = 1), which gives 0.43 to 0.53 of shot noise at this bias, so the
+# ss CSIp half falls outside the factor of 2 (misses:noise_density_hand_ss_pfet).
+@pytest.mark.parametrize("corner, half", [
+    ("tt", "n"), ("tt", "p"), ("ss", "n"),
+    pytest.param("ss", "p", marks=pytest.mark.xfail(strict=True, reason="misses:noise_density_hand_ss_pfet")),
+    ("ff", "n"), ("ff", "p")])
+def test_committed_density_within_a_factor_of_2_of_the_hand_figure(corner, half):
+    row = table_rows()[(corner, half)]
+    assert agreement(float(row["s_1mhz_v2_hz"]), float(row["hand_1mhz_v2_hz"]))
