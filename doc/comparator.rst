@@ -695,3 +695,232 @@ of the time. Pinned to two cores (``taskset -c 0,1``) it took 46 min 50 s of
 wall time and 57 min 42 s of CPU, but another study's simulations shared
 those two cores for about half of the run, so that figure is high. The
 figure of a whole ``.ci/run`` on two cores is given in section 9.1.
+
+9.1 Run time on two cores
+-------------------------
+
+``.ci/run`` on a fresh clone of commit 5e5f4f5 with an empty HOME, pinned to
+two cores (``taskset -c 0,1``) while other simulations ran on the other six,
+took 30 min 52 s of wall time and 58 min 2 s of CPU (user plus system). The
+test suite took 3 min 33 s (631 passed, 5 expected failures), the spec group
+1552 s and the faults 74 s, and the verdict was SIGNOFF OPEN with only the
+two pending rows failing. That run is before the noise bench of section 10.
+
+10. Noise
+=========
+
+The noise bench (``benches/noise.sp`` with ``benches/noise_post.py``) gives
+the input-referred noise of the block from the decisions of many conversions
+at fixed inputs about its trip point. ngspice puts no device noise into a
+transient, so the bench adds it as sources.
+
+10.1 Sources
+------------
+
+The noise that moves a decision is the noise of the currents that set the
+line delays. ``.noise`` of one CSIn and one CSIp in their conduction phase
+(input on, starving gate at VDD/2, output held at VDD/2) gives the density
+at the starving gate, and the starving device's own thermal noise carries
+78 to 99.8 % of it at 1 MHz in every half and corner. The switch M1p
+carries 17 % of the CSIp half at ff, and every other device and the
+flicker noise less than 5 % at 1 MHz (``python3 -m ligand_timing.model.noise``,
+``benches/characterise/noise.sp``, ``doc/noise_densities.csv``, on the
+schematic cells, whose devices match the extracted ones). The fitted
+densities are given in the following table, one-sided and referred to the
+starving gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Half
+     - White (V2/Hz)
+     - White (nV/rtHz)
+     - Flicker K (V2), density K / f
+     - Flicker corner (kHz)
+   * - tt
+     - CSIn
+     - 5.09e-16
+     - 22.6
+     - 6.68e-12
+     - 13.1
+   * - tt
+     - CSIp
+     - 3.01e-16
+     - 17.3
+     - 7.10e-12
+     - 23.6
+   * - ss
+     - CSIn
+     - 9.18e-16
+     - 30.3
+     - 5.25e-12
+     - 5.7
+   * - ss
+     - CSIp
+     - 1.34e-15
+     - 36.6
+     - 1.21e-11
+     - 9.0
+   * - ff
+     - CSIn
+     - 3.58e-16
+     - 18.9
+     - 9.01e-12
+     - 25.2
+   * - ff
+     - CSIp
+     - 3.96e-16
+     - 19.9
+     - 9.83e-12
+     - 24.8
+
+Every starving gate of a line sits on inp or inn, and the two lines run in
+step, so at any time each input moves one starving device of each line's
+active half-stage and no other. The gate noise of every starving device on
+an input is therefore stood for by one source in series with that input,
+with the densities of both halves weighted by their share of the decision,
+the half's delay times its (gm/Id)^2 (``python3 -m ligand_timing.model.noise
+--sources``, with the CSIp share of the crossing study's stage split). The
+sources are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - White (V2/Hz)
+     - Flicker K (V2)
+   * - tt
+     - 4.27e-16
+     - 6.85e-12
+   * - ss
+     - 1.21e-15
+     - 9.98e-12
+   * - ff
+     - 3.65e-16
+     - 9.15e-12
+
+The white part is a ``trrandom`` Gaussian held for a 40th of the line
+(3.5 ns at tt), of variance white / (2 T), whose density is white up to a
+few tens of MHz and 0.9986 of it at 1 MHz with the longest hold (21 ns at
+ss). The decision averages the noise over about one line, so the held
+samples stand for white noise there. The flicker part is one Gaussian value
+a conversion, of variance K ln(fh / fl), from the rate of one 10-bit SAR
+sample (11 conversions at 52 kHz) to fh = 1 / (2 line), above which a line
+averages it out. Noise slower than one sample is a drift of the offset,
+which the bench leaves out. At 1 MHz the source density lies within a
+factor of 2 in power of both halves' ``.noise`` density at every corner
+(``tests/test_noise_densities.py``).
+
+``trrandom`` draws the same samples for the same seed, which signoff sets,
+where ``trnoise`` does not (``signoff help spec``). The ff run repeated on
+its own gave the same noise_mv to every printed digit (0.05996 mV, a
+development run with 30 conversions a level).
+
+10.2 S-curve
+------------
+
+Each run first finds the detector's trip point without noise by 12 probes
+that halve a bracket of 1 mV either side of 0, with both words at all ones,
+where calibration leaves the block without mismatch. It then runs 7 levels
+spaced 0.8 of the expected sigma apart about the trip point, 24 conversions
+each in one transient with the sources on, and reads each decision just
+before the falling clock edge. The post script fits a cumulative Gaussian to
+the fraction of highs by maximum likelihood and gives sigma and its
+standard error from the Fisher information. With 168 conversions the error
+is 13 to 14 %, inside the 20 % that the project's row noise_error holds.
+
+The S-curve at tt is given in the following table (``signoff run
+signoff/octd_comparator.toml``, spec/noise/tt/run.log). Inputs are relative
+to the trip point without noise, which was -2.2 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (uV)
+     - Highs of 24
+   * - -134.1
+     - 0
+   * - -89.4
+     - 0
+   * - -44.7
+     - 3
+   * - 0
+     - 14
+   * - 44.7
+     - 22
+   * - 89.4
+     - 22
+   * - 134.1
+     - 24
+
+10.3 Figures
+------------
+
+The noise figures are given in the following table (the same run,
+``doc/noise_bench.csv``, written by ``python3 -m ligand_timing.model.noise
+--bench build/signoff/octd_comparator``). The second method takes the
+spread of the line outputs' delay difference about each level's mean,
+pooled over the levels of the same runs, and refers it to the input
+through the gain that the noise-free probes give. The model is eqs. 5 and
+6 of "Offset-calibrated time-domain comparator for a 10-bit SAR ADC",
+section III, with k_noise = 1 and the noise factors alpha of
+``doc/noise_densities.csv``. It holds thermal noise only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise_mv
+     - Error (%)
+     - Second method (mV)
+     - Model (mV)
+     - Row
+   * - tt
+     - 0.0439
+     - 13.9
+     - 0.0492
+     - 0.0645
+     - 0.3 at most (stretch)
+   * - ss
+     - 0.0354
+     - 13.2
+     - 0.0423
+     - 0.0429
+     - 0.3 at most (stretch)
+   * - ff
+     - 0.0589
+     - 13.9
+     - 0.0743
+     - 0.0889
+     - 0.3 at most (stretch)
+
+The block's noise is a fifth of the stretch row at every corner and about
+a twentieth of one LSB of a 10-bit SAR at a 1 V full scale. The second
+method reads 1.12 to 1.26 times the S-curve, and the model 1.47 times at tt,
+both within the factor of 2 that the command and ``tests/test_noise_densities.py``
+hold. The second method leaves out the phase detector and the flicker
+value's effect on the trip point, and the model's noise factors include
+the switch noise of ``.noise``.
+
+The locked noise row names no corners, so the bench also runs at the three
+crossing corners of section 9, where it gave 0.0475 mV at fs_0c_0v95,
+0.0530 mV at sf_70c_1v05 and 0.0592 mV at fs_70c_1v05. There the bench
+takes the sources of the signed-off corner of the same temperature (ss at
+0 C, ff at 70 C), because ``.noise`` was run only at tt, ss and ff, so these
+three figures are estimates.
+
+10.4 Cost
+---------
+
+One noise run took 202.8 s of CPU at tt, 215.6 s at ss and 195.9 s at ff
+(user plus system, ``/usr/bin/time``), for the decks that ``signoff run``
+wrote, rerun single-threaded with the kit's ``ngbehavior=hsa`` and
+``ng_nomodcheck`` in ``.spiceinit``, one a core while the machine's other
+cores ran tests. The reruns gave the same jitter as the sign-off run to
+every printed digit. The count of conversions is set by ``levels`` and
+``count`` in the deck, not by a time. With the bench, the whole ``signoff
+run`` took 14 min 29 s of wall time and 81 min 0 s of CPU on six cores
+(``taskset -c 2-7``), against 54 min 41 s of CPU without it (section 9),
+so the six noise runs add about 26 min of CPU, or about 13 min of wall time
+on two cores.

@@ -398,13 +398,209 @@ def report(rows):
               f"{row['deck_over_hand']:>11.3f}  {row['contributors_1mhz']}")
 
 
+# ---------------------------------------------------------------------------
+# Sources of the noise bench
+# ---------------------------------------------------------------------------
+SPLIT = ROOT / "doc" / "crossings_split.csv"
+DECK = ROOT / "benches" / "noise.sp"
+# CSIp share of the line at each signed-off corner, from the crossing
+# study's stage split; tt at 37 C takes the mean of its 0 C and 70 C rows.
+SPLIT_ROWS = {"tt": ("tt_0c_1v00", "tt_70c_1v00"), "ss": ("ss_0c_1v00",), "ff": ("ff_70c_1v00",)}
+
+
+def read_table(path):
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise NoiseError(f"{shown(path)} holds no row")
+    return rows
+
+
+def csip_shares(path=SPLIT):
+    shares = {}
+    for row in read_table(path):
+        shares.setdefault(row["corner"], number_of(row, "csip_share", path))
+    result = {}
+    for corner, names in SPLIT_ROWS.items():
+        missing = [name for name in names if name not in shares]
+        if missing:
+            raise NoiseError(f"{shown(path)} has no stage split at {', '.join(missing)}")
+        result[corner] = sum(shares[name] for name in names) / len(names)
+    return result
+
+
+def number_of(row, key, path):
+    try:
+        value = float(row[key])
+    except (KeyError, TypeError, ValueError):
+        raise NoiseError(f"{shown(path)}: no number for {key} in {row}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{shown(path)}: {key} = {value}")
+    return value
+
+
+def bench_sources(densities=OUTPUT, split=SPLIT):
+    """White density and flicker coefficient of one input source at each corner.
+
+    One source on an input stands for every starving gate on it, each of
+    which moves the line for its own half-stage. A half's share of the
+    decision variance is its delay times (gm/Id)^2, so the source takes the
+    halves' densities weighted by t (gm/Id)^2.
+    """
+    rows = {(row["corner"], row["half"]): row for row in read_table(densities)}
+    shares = csip_shares(split)
+    sources = {}
+    for corner, share in shares.items():
+        weights, white, flicker = 0.0, 0.0, 0.0
+        for half, delay in (("n", 1 - share), ("p", share)):
+            row = rows.get((corner, half))
+            if row is None:
+                raise NoiseError(f"{shown(densities)} has no {corner} {half} row")
+            weight = delay * number_of(row, "gm_id_per_v", densities) ** 2
+            weights += weight
+            white += weight * number_of(row, "s_white_v2_hz", densities)
+            flicker += weight * number_of(row, "k_flicker_v2", densities)
+        if weights <= 0:
+            raise NoiseError(f"no weight at {corner}")
+        sources[corner] = (white / weights, flicker / weights)
+    return sources
+
+
+DECK_CONSTANT = re.compile(r"^\s*let (white|flicker)\s*=\s*(\S+)\s*$", re.M)
+
+
+def deck_sources(path=DECK):
+    """The constants that benches/noise.sp sets, in the order tt, ss, ff."""
+    text = Path(path).read_text()
+    found = DECK_CONSTANT.findall(text)
+    whites = [float(value) for name, value in found if name == "white"]
+    flickers = [float(value) for name, value in found if name == "flicker"]
+    if len(whites) != 3 or len(flickers) != 3:
+        raise NoiseError(f"{shown(path)} sets {len(whites)} white and {len(flickers)} flicker constants, 3 each expected")
+    return dict(zip(("tt", "ss", "ff"), zip(whites, flickers)))
+
+
+# ---------------------------------------------------------------------------
+# Bench against the model and the second method
+# ---------------------------------------------------------------------------
+BENCH_TABLE = ROOT / "doc" / "noise_bench.csv"
+BENCH_FIGURES = ("noise_mv", "noise_error_pct", "noise_jitter_mv", "noise_gain_ns_mv")
+
+
+def model_sigma(corner, densities=OUTPUT):
+    """Input-referred thermal noise of eq. 5 and 6 (V), with alpha from .noise."""
+    from dataclasses import replace
+    from . import delay
+    rows = {(row["corner"], row["half"]): row for row in read_table(densities)}
+    stages = delay.load()
+    if corner not in stages:
+        raise NoiseError(f"no characterised stage at {corner}")
+    alphas = {}
+    for half in ("n", "p"):
+        row = rows.get((corner, half))
+        if row is None:
+            raise NoiseError(f"{shown(densities)} has no {corner} {half} row")
+        alphas[half] = number_of(row, "alpha", densities)
+    stage = replace(stages[corner], alpha_n=alphas["n"], alpha_p=alphas["p"])
+    return delay.offset_sigma(stage, 0, kmis=0.0, knoise=1.0)
+
+
+FIGURE_LINE = re.compile(r"^(noise_\w+) = (\S+)$", re.M)
+
+
+def bench_figures(folder, corners=("tt", "ss", "ff")):
+    """The noise bench's figures at each corner from a signoff run folder.
+
+    The post script's figures are in post.log and the deck's own (the
+    jitter and the gain) in run.log, under spec/noise/<corner>/.
+    """
+    found = {}
+    for corner in corners:
+        entry = {}
+        for name in ("post.log", "run.log"):
+            path = Path(folder) / "spec" / "noise" / corner / name
+            if not path.is_file():
+                raise NoiseError(f"no {name} of the noise bench at {shown(path)}")
+            for figure, text in FIGURE_LINE.findall(path.read_text()):
+                if figure not in BENCH_FIGURES:
+                    continue
+                if figure in entry:
+                    raise NoiseError(f"{shown(path)}: {figure} printed twice")
+                try:
+                    entry[figure] = float(text)
+                except ValueError:
+                    raise NoiseError(f"{shown(path)}: {text!r} is not a number") from None
+        found[corner] = entry
+    return found
+
+
+def within_two(first, second):
+    """Two noise sigmas less than a factor of 2 apart, in either order."""
+    if not (first > 0 and second > 0 and math.isfinite(first) and math.isfinite(second)):
+        return False
+    ratio = first / second
+    return 0.5 < ratio < 2.0
+
+
+def bench_rows(figures, corners=("tt", "ss", "ff")):
+    rows = []
+    for corner in corners:
+        entry = figures.get(corner, {})
+        missing = [name for name in ("noise_mv", "noise_error_pct", "noise_jitter_mv") if name not in entry]
+        if missing:
+            raise NoiseError(f"no {', '.join(missing)} at {corner}")
+        model = model_sigma(corner) * 1e3
+        rows.append({"corner": corner, "noise_mv": entry["noise_mv"], "noise_error_pct": entry["noise_error_pct"],
+                     "noise_jitter_mv": entry["noise_jitter_mv"], "model_eq5_mv": model,
+                     "jitter_agrees": within_two(entry["noise_jitter_mv"], entry["noise_mv"]),
+                     "model_agrees": within_two(model, entry["noise_mv"])})
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Noise densities at the starving gates and eq. 5 factors.")
     parser.add_argument("--views", default="build/netlist", help="folder of the cells' SPICE views")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--logs", help="folder for each corner's ngspice output")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--sources", action="store_true",
+                        help="print the noise bench's source constants from the committed tables and stop")
+    parser.add_argument("--bench", help="folder of a signoff run with the noise bench (build/signoff/NAME): "
+                        "write doc/noise_bench.csv with the model and the second method, and stop")
     args = parser.parse_args(argv)
+
+    if args.bench:
+        try:
+            rows = bench_rows(bench_figures(args.bench))
+        except (NoiseError, OSError, ValueError) as error:
+            print(f"noise: FAIL {error}", file=sys.stderr)
+            return 1
+        with open(BENCH_TABLE, "w", newline="") as handle:
+            handle.write(f"# Generated by {COMMAND} --bench {shown(args.bench)}, do not edit.\n")
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
+            writer.writeheader()
+            for row in rows:
+                writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
+                                 for key, value in row.items()})
+        failed = [row for row in rows if not row["jitter_agrees"]]
+        failed += [row for row in rows if row["corner"] == "tt" and not row["model_agrees"]]
+        for row in rows:
+            print(f"{row['corner']}: S-curve {row['noise_mv']:.4f} mV ({row['noise_error_pct']:.1f} %), "
+                  f"jitter {row['noise_jitter_mv']:.4f} mV, eq. 5 {row['model_eq5_mv']:.4f} mV")
+        for row in failed:
+            print(f"noise: FAIL {row['corner']}: the second method or the model is a factor of 2 or more away",
+                  file=sys.stderr)
+        return 1 if failed else 0
+
+    if args.sources:
+        try:
+            for corner, (white, flicker) in bench_sources().items():
+                print(f"{corner}: white = {white:.3e} V2/Hz, flicker = {flicker:.3e} V2")
+        except (NoiseError, OSError) as error:
+            print(f"noise: FAIL {error}", file=sys.stderr)
+            return 1
+        return 0
 
     views = Path(args.views)
     if not views.is_absolute():

@@ -11,8 +11,8 @@ trimmed by inversion-mode pMOS varactors, and a binary phase detector, at
 in `signoff/pending`.
 
 The comparator block `octd_comparator` holds the line pair and the phase
-detector in one ring (`doc/comparator.rst`). Its power, decision and step
-benches (`benches/`) run on the extracted block at tt, ss and ff and at three
+detector in one ring (`doc/comparator.rst`). Its power, decision, step, trim
+and noise benches (`benches/`) run on the extracted block at tt, ss and ff and at three
 corner crossings in `signoff run`, which ends in `SIGNOFF OPEN` while the
 crossing misses of the pending list stand.
 
@@ -49,6 +49,10 @@ its figures are held to the extracted `line_pair` within 10 %:
     make characterise   # rewrites ligand_timing/model/characterisation.json
     make compare        # rewrites doc/model_vs_ngspice.csv, after make crossings
     make systematic     # rewrites doc/systematic_offset.csv, the pair without mismatch
+
+    python3 -m ligand_timing.model.noise            # rewrites doc/noise_densities.csv from .noise, exits 1 on the listed ss pfet miss
+    python3 -m ligand_timing.model.noise --sources  # the noise bench's source densities
+    python3 -m ligand_timing.model.noise --bench build/signoff/octd_comparator   # doc/noise_bench.csv
 
 The characterisation also covers sf and fs at 0, 37 and 70 C, which it reads
 from `signoff/crossings.toml`, and `make compare` takes the step bench at
