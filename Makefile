@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views extract test pytest signoff crossings attempt attempt-trim guard-ring sizes characterise compare systematic floorplan clean
+.PHONY: all install build views lef extract test pytest signoff crossings attempt attempt-trim guard-ring sizes characterise compare systematic floorplan clean
 
 all: install views
 
@@ -26,6 +26,10 @@ build/.stamp: $(SOURCES)
 views: build
 	mkdir -p netlist
 	cp build/netlist/*.spice netlist/
+
+# tests/test_lef.py fails on a committed LEF that this target would change.
+lef:
+	$(PYTHON) -m ligand_timing.lef
 
 extract: build/extracted/delay_line.spice build/extracted/line_pair.spice build/extracted/octd_comparator.spice
 

@@ -39,6 +39,11 @@ The committed SPICE views in `netlist/` are refreshed by `make` (`make views`);
 `make test` builds into `build/` only, so that signoff's rebuilt check finds a
 generator change whose views were not committed.
 
+The LEF abstract of the block, `lef/octd_comparator.lef`, is written from
+the same generators by `make lef`, and `tests/test_lef.py` fails while the
+committed file differs from a fresh one. Its pin shapes are cut out of the
+obstructions, which cover every other piece of li1, met1 and met2.
+
 ## Model and sizing
 
 The delay model of the reference paper (eqs. 1 to 8) is in
