@@ -116,7 +116,7 @@ systematic: extract
 	$(PYTHON) -m ligand_timing.model.systematic --output doc/systematic_offset.csv
 
 floorplan:
-	$(PYTHON) -m ligand_timing.floorplan > doc/floorplan.txt
+	$(PYTHON) -m ligand_timing.density > doc/floorplan.txt
 
 clean:
 	rm -rf build

@@ -316,7 +316,7 @@ the right end over mirrored wires. The geometry is set by
 
 The areas of the drawn set, tuned38, are given in the following table
 (``signoff run signoff/octd_comparator.toml``, report.json, and ``python3 -m
-ligand_timing.floorplan``, recorded in ``doc/floorplan.txt``). The density is
+ligand_timing.density``, recorded in ``doc/floorplan.txt``). The density is
 the gate area over the bounding box. Every outline is the same for tuned, whose
 wider varactor added 3.6 um2 of gate to the bank.
 

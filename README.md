@@ -19,8 +19,8 @@ crossing misses of the pending list stand.
 The cells of a line abut as rows and share the edges of their guard rings,
 and the two lines of `line_pair` are mirrored about the axis that carries the
 clock and the inputs. `ligand_timing/floorplan.py` places every device and
-track of a stage, and `python3 -m ligand_timing.floorplan` prints the area and
-gate density of every cell (`doc/floorplan.txt`).
+track of a stage, and `python3 -m ligand_timing.density` (`make floorplan`)
+prints the area and gate density of every cell (`doc/floorplan.txt`).
 
 ## Use
 
