@@ -4,7 +4,10 @@
 import ast
 from pathlib import Path
 
+import pytest
+
 import ligand_timing
+from ligand_timing import datasheet
 
 PACKAGE = Path(ligand_timing.__file__).parent
 
@@ -42,3 +45,65 @@ def test_import_check_sees_an_import_inside_a_function():
     assert cells_imports(imported_modules(source, "ligand_timing.floorplan")) == [
         "ligand_timing.cells", "ligand_timing.cells.build_set"]
     assert cells_imports(imported_modules("import ligand_timing.cells.delay_line\n", "ligand_timing.floorplan"))
+
+
+# ---------------------------------------------------------------------------
+# Datasheet readers
+# ---------------------------------------------------------------------------
+CASES = Path(__file__).parent / "cases"
+
+
+def test_trim_trace_replays_the_search():
+    conversions, calibrated = datasheet.parse_trim((CASES / "datasheet_trim.txt").read_text(), "case")
+    assert calibrated == (0, 2)
+    assert datasheet.calibration_trace(conversions, calibrated, "case") == [
+        (0, 0, 0, 0), (1, 0, 4, 1), (2, 0, 2, 0), (3, 0, 3, 1), (4, 0, 2, None)]
+
+
+def test_trim_trace_refuses_words_the_search_does_not_give():
+    text = (CASES / "datasheet_trim.txt").read_text().replace("trim calibrated 0 2", "trim calibrated 0 3")
+    conversions, calibrated = datasheet.parse_trim(text, "case")
+    with pytest.raises(datasheet.DatasheetError, match="calibrated words 0 3"):
+        datasheet.calibration_trace(conversions, calibrated, "case")
+
+
+@pytest.mark.parametrize("garbled", ["trim conversion 2 0 2 0 1.42E-07 1.37E-07 5E-09 0.0001",
+                                     "trim conversion 2 0 2 0 1.42E-07 nan 5E-09 0.0001 1.0",
+                                     "trim conversion 2 0 2.5 0 1.42E-07 1.37E-07 5E-09 0.0001 1.0"])
+def test_garbled_trim_line_fails(garbled):
+    lines = (CASES / "datasheet_trim.txt").read_text().splitlines()
+    lines[3] = garbled
+    with pytest.raises(datasheet.DatasheetError, match="case"):
+        datasheet.parse_trim("\n".join(lines), "case")
+
+
+def test_step_of_each_bit_from_a_step_log():
+    step = datasheet.parse_step((CASES / "datasheet_step.txt").read_text(), "case")
+    assert step["plus"][0] == pytest.approx(150.0) and step["minus"][7] == pytest.approx(132.5)
+    steps = datasheet.bit_steps(step, "case")
+    assert steps["plus"] == pytest.approx([1.0] * 7)
+    assert steps["minus"] == pytest.approx([1.25] * 7)
+
+
+def test_step_log_with_a_printed_step_that_the_delays_do_not_give_fails():
+    text = (CASES / "datasheet_step.txt").read_text().replace("step_minus_mv = 1.25", "step_minus_mv = 1.35")
+    with pytest.raises(datasheet.DatasheetError, match="largest minus step"):
+        datasheet.bit_steps(datasheet.parse_step(text, "case"), "case")
+
+
+def test_step_log_without_a_delay_fails():
+    text = "\n".join(line for line in (CASES / "datasheet_step.txt").read_text().splitlines()
+                     if not line.startswith("minus_delay4"))
+    with pytest.raises(datasheet.DatasheetError, match="no minus_delay4"):
+        datasheet.parse_step(text, "case")
+
+
+def test_missing_report_fails(tmp_path, capsys):
+    run = tmp_path / "octd_comparator"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,83.2,nW,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="no sign-off report"):
+        datasheet.load_report(run)
+    assert datasheet.main(["--run", str(run), "--output", str(tmp_path / "doc")]) == 1
+    assert "no sign-off report" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()

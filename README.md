@@ -22,6 +22,10 @@ clock and the inputs. `ligand_timing/floorplan.py` places every device and
 track of a stage, and `python3 -m ligand_timing.density` (`make floorplan`)
 prints the area and gate density of every cell (`doc/floorplan.txt`).
 
+`python3 -m ligand_timing.datasheet --run build/signoff/octd_comparator`
+writes the block's datasheet (`doc/datasheet.rst`) with its tables and plots
+(`doc/datasheet/`) from a finished sign-off run and `build/gds`.
+
 ## Use
 
 On a fresh machine of the chip kind (Magic, Netgen, KLayout, ngspice and the
