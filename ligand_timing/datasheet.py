@@ -11,6 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import sizing
 from .figures import number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -626,6 +627,56 @@ def optional_figures(rows, report):
     return found
 
 
+INPUT_ROWS = (("cin_inp_reset", "Input capacitance of inp, reset (fF)"),
+              ("cin_inn_reset", "Input capacitance of inn, reset (fF)"),
+              ("cin_inp_hold", "Input capacitance of inp, hold (fF)"),
+              ("cin_inn_hold", "Input capacitance of inn, hold (fF)"),
+              ("kickback_inp", "Kickback into inp, one conversion (fC)"),
+              ("kickback_inn", "Kickback into inn, one conversion (fC)"))
+CLOCK_RATE = 52e3
+PAPER_ENERGY_PJ = 0.54
+
+
+def input_section(rows, source, run):
+    """Input capacitance, kickback and energy per decision at every corner of the run."""
+    from . import input_cap
+    values = {}
+    for row in rows:
+        values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+    missing = [name for name, _ in INPUT_ROWS if name not in values] + (["power"] if "power" not in values else [])
+    if missing:
+        raise DatasheetError(f"{source}: values.csv holds no {', '.join(missing)}")
+    corners = list(values["power"])
+    lines = paragraph(
+        f"The input bench (benches/input.sp) steps each input by 1 mV in the reset and the hold state and "
+        f"counts the charge that its source delivers, and it integrates each input's current over one "
+        f"conversion for the kickback. A negative kickback is charge drawn from the source. Energy per "
+        f"decision is the power bench's figure over the 52 kHz clock. The figures are given in the following "
+        f"table ({source}, spec/values.csv).")
+    table = []
+    for name, label in INPUT_ROWS:
+        table.append([label] + [f"{values[name][corner]:.1f}" if name.startswith("cin") else
+                                f"{values[name][corner]:.2f}" for corner in corners])
+    table.append(["Energy per decision (pJ)"] + [f"{values['power'][corner] * 1e-9 / CLOCK_RATE * 1e12:.2f}"
+                                                 for corner in corners])
+    lines += list_table(["Figure"] + corners, table)
+
+    sizes = sizing.load()
+    gates = input_cap.gate_capacitance(sizes)
+    wiring = input_cap.wiring_capacitance(input_cap.EXTRACTED)
+    hand = gates + wiring
+    bench = values["cin_inp_reset"]["tt"]
+    lines += paragraph(
+        f"By hand, inp carries the starving gates of nine M0p of VCDL+ and nine M0n of VCDL-, {gates:.1f} fF "
+        f"at {input_cap.FRACTION:.2f} of their oxide capacitance plus their overlaps, and {wiring:.1f} fF of "
+        f"extracted wiring, {hand:.1f} fF in all (python3 -m ligand_timing.input_cap). The bench reads "
+        f"{bench:.1f} fF at tt, {bench / hand:.2f} times the hand figure, which takes the starving devices as "
+        f"deep in weak inversion. The reference paper gives {PAPER_ENERGY_PJ} pJ a decision ("
+        f"\"Offset-calibrated time-domain comparator for a 10-bit SAR ADC\", section V, Table II), and the block takes "
+        f"{values['power']['tt'] * 1e-9 / CLOCK_RATE * 1e12 / PAPER_ENERGY_PJ:.1f} times that at tt.")
+    return lines
+
+
 def timing_diagram(trace):
     """Text timing diagram of the calibration of one sample."""
     cell = 10
@@ -836,18 +887,7 @@ def document(run, report, verdict, corners, corner_table, table, specs, delays, 
     text += image("s_curve_tt.png", f"S-curve at tt, doc/datasheet/s_curve_tt.csv ({source}).")
 
     text += heading("4.3 Input capacitance, kickback and energy", "-")
-    found = optional_figures(rows, report)
-    text += paragraph("The figures of the following table are reserved for the benches that measure them.")
-    values = {row["row"]: row for row in rows}
-    entries = []
-    for what, names in found.items():
-        if names is None:
-            entries.append((what, "not measured in this run"))
-        else:
-            shown_values = [f"{name} = {report['figures'].get(name, values.get(name, {}).get('value'))}"
-                            for name in names]
-            entries.append((what, ", ".join(shown_values)))
-    text += list_table(("Figure", "Value"), entries)
+    text += input_section(rows, source, run)
 
     # calibration
     text += heading("5. Calibration")

@@ -107,3 +107,27 @@ def test_missing_report_fails(tmp_path, capsys):
     assert datasheet.main(["--run", str(run), "--output", str(tmp_path / "doc")]) == 1
     assert "no sign-off report" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+# ---------------------------------------------------------------------------
+# Input capacitance, kickback and energy
+# ---------------------------------------------------------------------------
+def input_rows(drop=None):
+    rows = [{"row": "power", "where": "tt", "value": "83.2"}, {"row": "power", "where": "ff", "value": "142.8"}]
+    for name, _ in datasheet.INPUT_ROWS:
+        if name != drop:
+            rows += [{"row": name, "where": corner, "value": "840"} for corner in ("tt", "ff")]
+    return rows
+
+
+def test_energy_per_decision_is_the_power_over_the_clock():
+    text = "\n".join(datasheet.input_section(input_rows(), "run", "build/signoff/octd_comparator"))
+    # 83.2 nW over 52 kHz is 1.600 pJ, 142.8 nW is 2.746 pJ
+    energy = next(line for line in text.splitlines() if "Energy per decision" in line)
+    assert energy
+    assert "1.60" in text and "2.75" in text
+
+
+def test_a_run_without_an_input_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no kickback_inn"):
+        datasheet.input_section(input_rows(drop="kickback_inn"), "run", "build/signoff/octd_comparator")
