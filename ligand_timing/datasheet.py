@@ -147,6 +147,9 @@ def limit_text(spec):
         return f"at most {spec['max']:g}"
     if spec["min"] is not None:
         return f"at least {spec['min']:g}"
+    # The input bench's rows carry figures for the datasheet and no limit.
+    if spec["stretch"]:
+        return "none (figure only)"
     raise DatasheetError(f"row {spec['about']} has no limit")
 
 
@@ -642,7 +645,8 @@ def input_section(rows, source, run):
     from . import input_cap
     values = {}
     for row in rows:
-        values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+        if not row["qualifier"]:
+            values.setdefault(row["row"], {})[row["corner"]] = float(row["value"])
     missing = [name for name, _ in INPUT_ROWS if name not in values] + (["power"] if "power" not in values else [])
     if missing:
         raise DatasheetError(f"{source}: values.csv holds no {', '.join(missing)}")

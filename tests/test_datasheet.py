@@ -113,10 +113,11 @@ def test_missing_report_fails(tmp_path, capsys):
 # Input capacitance, kickback and energy
 # ---------------------------------------------------------------------------
 def input_rows(drop=None):
-    rows = [{"row": "power", "where": "tt", "value": "83.2"}, {"row": "power", "where": "ff", "value": "142.8"}]
+    rows = [{"row": "power", "corner": "tt", "qualifier": "", "value": 83.2},
+            {"row": "power", "corner": "ff", "qualifier": "", "value": 142.8}]
     for name, _ in datasheet.INPUT_ROWS:
         if name != drop:
-            rows += [{"row": name, "where": corner, "value": "840"} for corner in ("tt", "ff")]
+            rows += [{"row": name, "corner": corner, "qualifier": "", "value": 840.0} for corner in ("tt", "ff")]
     return rows
 
 
