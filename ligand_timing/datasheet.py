@@ -21,7 +21,11 @@ PENDING = ROOT / "signoff" / "pending"
 GDS = ROOT / "build" / "gds" / "octd_comparator.gds"
 LEF = ROOT / "lef" / "octd_comparator.lef"
 NETLIST = ROOT / "netlist" / "octd_comparator.spice"
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+def layer_properties():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's KLayout layer colours can't be found")
+    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 OUTPUT = ROOT / "doc"
 FIGURES = "datasheet"
 
@@ -559,8 +563,10 @@ def draw_layout(gds, path):
         raise DatasheetError(f"no layout at {gds}, run make")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    if LAYER_PROPERTIES.is_file():
-        view.load_layer_props(str(LAYER_PROPERTIES))
+    properties = layer_properties()
+    if not properties.is_file():
+        raise DatasheetError(f"no layer properties at {properties}")
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
@@ -671,9 +677,10 @@ def input_section(rows, source, run):
     hand = gates + wiring
     bench = values["cin_inp_reset"]["tt"]
     lines += paragraph(
-        f"By hand, inp carries the starving gates of nine M0p of VCDL+ and nine M0n of VCDL-, {gates:.1f} fF "
+        f"The estimate of python3 -m ligand_timing.input_cap counts on inp the starving gates of nine M0p of "
+        f"VCDL+ and nine M0n of VCDL-, {gates:.1f} fF "
         f"at {input_cap.FRACTION:.2f} of their oxide capacitance plus their overlaps, and {wiring:.1f} fF of "
-        f"extracted wiring, {hand:.1f} fF in all (python3 -m ligand_timing.input_cap). The bench reads "
+        f"extracted wiring, {hand:.1f} fF in all. The bench reads "
         f"{bench:.1f} fF at tt, {bench / hand:.2f} times the hand figure, which takes the starving devices as "
         f"deep in weak inversion. The reference paper gives {PAPER_ENERGY_PJ} pJ a decision ("
         f"\"Offset-calibrated time-domain comparator for a 10-bit SAR ADC\", section V, Table II), and the block takes "
