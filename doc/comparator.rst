@@ -923,4 +923,7 @@ every printed digit. The count of conversions is set by ``levels`` and
 run`` took 14 min 29 s of wall time and 81 min 0 s of CPU on six cores
 (``taskset -c 2-7``), against 54 min 41 s of CPU without it (section 9),
 so the six noise runs add about 26 min of CPU, or about 13 min of wall time
-on two cores.
+on two cores. ``.ci/run`` on a fresh clone of commit a03e5fd, which adds the
+bench, with an empty HOME and pinned to two cores while other work ran on
+the other six, took 38 min 27 s of wall time and 73 min 17 s of CPU, with
+the verdict SIGNOFF OPEN on the two pending rows alone.
