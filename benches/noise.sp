@@ -215,11 +215,11 @@ echo "noise trip = $&trip"
 * ---------------------------------------------------------------------------
 * The white samples are held for a 40th of the line, about one half-stage.
 * The decision integrates the noise over the whole line, which spans 40
-* samples, so the held samples stand for white noise there, at a twentieth
-* of the cost of samples a tenth of a half-stage long. The flicker value is held for one conversion
-* and carries flicker / f from the rate of one 10-bit SAR sample (11
-* conversions at 52 kHz) up to 1 / (2 line), above which a line averages it
-* out. The expected sigma spaces the levels. Both inputs carry white noise
+* samples, so the held samples stand for white noise there with a tenth of
+* the time points that samples a tenth of a half-stage long would force.
+* The flicker value is held for one conversion and carries flicker / f
+* from the rate of one 10-bit SAR sample (11 conversions at 52 kHz) up to
+* 1 / (2 line), above which a line averages it out. The expected sigma spaces the levels. Both inputs carry white noise
 * that the decision averages over about one line, white / line in all, and
 * a flicker value each.
 let sample = slower / 40
