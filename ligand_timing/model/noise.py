@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..corners import corners, model_library
+from ..figures import number as finite
 from .characterise import CELLS, FAILURE, VALUE, cell_devices, finger_probes, header, shown
 from .delay import BOLTZMANN
 
@@ -122,12 +123,10 @@ def run(corner, process, vdd, temp, views, library, logs=None):
 # Output of the deck
 # ---------------------------------------------------------------------------
 def number(text, where):
+    """A plain decimal number of ngspice's output; float() alone would take 1_0 or nan."""
     if not NUMBER.match(text):
         raise NoiseError(f"{where}: {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise NoiseError(f"{where}: {text!r} is not finite")
-    return value
+    return finite(text, where, NoiseError)
 
 
 def tables(text):
@@ -431,13 +430,9 @@ def csip_shares(path=SPLIT):
 
 
 def number_of(row, key, path):
-    try:
-        value = float(row[key])
-    except (KeyError, TypeError, ValueError):
-        raise NoiseError(f"{shown(path)}: no number for {key} in {row}") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{shown(path)}: {key} = {value}")
-    return value
+    if not isinstance(row.get(key), str):
+        raise NoiseError(f"{shown(path)}: no number for {key} in {row}")
+    return finite(row[key], f"{shown(path)}: no number for {key}", NoiseError)
 
 
 def bench_sources(densities=OUTPUT, split=SPLIT):
@@ -527,10 +522,7 @@ def bench_figures(folder, corners=("tt", "ss", "ff")):
                     continue
                 if figure in entry:
                     raise NoiseError(f"{shown(path)}: {figure} printed twice")
-                try:
-                    entry[figure] = float(text)
-                except ValueError:
-                    raise NoiseError(f"{shown(path)}: {text!r} is not a number") from None
+                entry[figure] = finite(text, shown(path), NoiseError)
         found[corner] = entry
     return found
 
