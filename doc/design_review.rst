@@ -416,3 +416,21 @@ the following table.
    * - 10
      - DLL delay line, phase detector and lock bench (next release)
      - None
+
+5. Findings after sign-off
+==========================
+
+Each case in the following table was found after the block was signed off at
+tt, ss and ff, and is covered by the document or run that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - No.
+     - Case
+     - Covered by
+   * - S1
+     - Words calibrated at one temperature and supply and then held leave more
+       than one step of residual once either moves.
+     - Datasheet, section 5, which asks for the search to be run again

@@ -911,7 +911,10 @@ def document(run, report, verdict, corners, corner_table, table, specs, delays, 
         f"The logic then clears 4 bits of the slower line's word and converts again. Where the decision is "
         f"unchanged the cleared bits are kept, otherwise they are set again. The same is done with 2 bits and "
         f"then 1 bit, so the search takes m + 1 = {m + 1} conversions. The word of the faster line stays at all "
-        f"ones, and both words are held for the ordinary conversions that follow.")
+        f"ones, and both words are held for the ordinary conversions that follow. The residual of one step "
+        f"holds at the temperature and supply where the search ran. Words held while the temperature or the "
+        f"supply moved were seen to leave more than one step of residual, so the search must be run again "
+        f"after either moves.")
     text += paragraph(
         "In the reference paper the ADC output code is compared with the mid-range code. The trim bench runs "
         "the comparator alone, so the comparator's own decision drives the search. The calibration of tt "
