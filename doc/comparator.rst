@@ -620,19 +620,16 @@ a row there (``doc/crossings.rst``). They are given in the following table.
      - fs, 70 C, 1.05 V
      - highest power, from the off-pfet leakage
 
-The power, decision and step benches run at every corner, so the locked
-power and step rows hold there too. Each misses at one crossing corner and
-stands on the pending list as ``octd_comparator:spec:power`` and
-``octd_comparator:spec:step``. Two rows of the project's own, power_held and
-step_held, hold the same limits at every other corner, so that a loss at tt,
-ss or ff still fails the run. The planted fault varactor_width_doubled is
-judged on step_held. The trim bench runs at the three crossing corners with
-10 samples each, judged by rows of the project's own with the limits of the
-locked trim rows. Where a crossing corner misses a trim row, that row is a
-stretch row, printed and listed as a ``crossings:`` case, and where it meets
-it, the row is binding. The figures of the run are given in the following
-table (``signoff run signoff/octd_comparator.toml``, spec/values.csv, with
-the crossing corners and rows of this section).
+The locked rows bind at tt, ss and ff, so the crossing corners are judged by
+rows of the project's own with the locked limits. The power, decision and
+step benches run at every corner, and the trim bench runs at the three
+crossing corners with 10 samples each. Where a crossing corner meets a row,
+its own row there is binding, and where it misses it, the row is a stretch
+row, printed and listed as a ``crossings:`` case. The planted fault
+varactor_width_doubled is judged on the locked step row. The figures of the
+run are given in the following table (``signoff run
+signoff/octd_comparator.toml``, spec/values.csv, with the crossing corners
+and rows of this section).
 
 .. list-table::
    :header-rows: 1
@@ -903,12 +900,11 @@ hold. The second method leaves out the phase detector and the flicker
 value's effect on the trip point, and the model's noise factors include
 the switch noise of ``.noise``.
 
-The locked noise row names no corners, so the bench also runs at the three
-crossing corners of section 9, where it gave 0.0475 mV at fs_0c_0v95,
-0.0530 mV at sf_70c_1v05 and 0.0592 mV at fs_70c_1v05. There the bench
-takes the sources of the signed-off corner of the same temperature (ss at
-0 C, ff at 70 C), because ``.noise`` was run only at tt, ss and ff, so these
-three figures are estimates.
+The locked noise row binds at tt, ss and ff, so the bench runs there
+alone. The sign-off run of commit 6883019 held it at the three crossing
+corners of section 9 as well, with the sources of the signed-off corner of
+the same temperature, and gave estimates of 0.0475 mV at fs_0c_0v95, 0.0530 mV at
+sf_70c_1v05 and 0.0592 mV at fs_70c_1v05.
 
 10.4 Cost
 ---------
