@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/octd_comparator.toml
 SOURCES := $(shell find ligand_timing -name '*.py')
 
-.PHONY: all install build views lef extract test pytest signoff crossings attempt attempt-trim guard-ring sizes characterise compare systematic floorplan clean
+.PHONY: all install build views lef extract test pytest signoff crossings crossings-low-step attempt attempt-low-step attempt-trim guard-ring sizes characterise compare systematic floorplan clean
 
 all: install views
 
@@ -66,6 +66,16 @@ crossings: build extract
 	$(PYTHON) -m ligand_timing.crossings table --benches $(CROSSINGS)/benches --trim $(CROSSINGS)/trim \
 	  --output doc/crossings_benches.csv --trim-output doc/crossings_trim.csv
 
+# The trim bench with 40 samples at the crossings of the row range_low_step
+# in signoff/crossings.toml.
+LOW_STEP = $$($(PYTHON) -m ligand_timing.crossings corners --row range_low_step)
+
+crossings-low-step: build
+	-signoff sim signoff/crossings.toml trim --samples 40 -j $(JOBS) --out $(CROSSINGS)/trim_low_step \
+	  --corner $(LOW_STEP)
+	$(PYTHON) -m ligand_timing.crossings trim --trim $(CROSSINGS)/trim_low_step --trim-corners $(LOW_STEP) \
+	  --trim-output doc/crossings_trim_low_step.csv --command "make crossings-low-step"
+
 # A size set of ligand_timing/model/sets.py drawn in its own folder and run
 # at the signed-off corners and every crossing. attempt-trim adds the trim
 # bench after it, with 40 samples at tt, ss and ff and 10 at the six worst crossings
@@ -91,6 +101,19 @@ attempt-trim:
 	  --trim-output doc/attempts/$(SET)_trim.csv --command "make attempt-trim SET=$(SET)"
 	$(ATTEMPT_TABLE) --output /dev/null --trim $(ATTEMPT)/trim_signed --trim-corners tt,ss,ff --trim-output doc/attempts/$(SET)_trim_signed.csv \
 	  --command "make attempt-trim SET=$(SET)"
+
+# A size set against the range at the cold low-step crossings: the trim
+# bench with 20 samples there and at ff, where the step is largest.
+LOW_STEP_ATTEMPT := ff,ff_0c_0v95,ff_0c_1v00,tt_0c_0v95
+
+attempt-low-step:
+	$(PYTHON) -m ligand_timing.build --set $(SET) --gds $(ATTEMPT)/gds --spice $(ATTEMPT)/netlist
+	-signoff sim signoff/crossings.toml trim -D views=$(ATTEMPT) --samples 20 -j $(JOBS) \
+	  --out $(ATTEMPT)/trim_low_step --corner $(LOW_STEP_ATTEMPT)
+	mkdir -p doc/attempts
+	$(PYTHON) -m ligand_timing.crossings trim --signed --trim $(ATTEMPT)/trim_low_step \
+	  --trim-corners $(LOW_STEP_ATTEMPT) --trim-output doc/attempts/$(SET)_trim_low_step.csv \
+	  --command "make attempt-low-step SET=$(SET)"
 
 # ---------------------------------------------------------------------------
 # Own checks

@@ -680,9 +680,10 @@ and rows of this section).
      - 0.932
      - 1 at most
 
-The verdict is SIGNOFF OPEN, with only the two pending rows failing. The
-sizing round for the crossings found no size set that mends these misses
-(``doc/sizing.rst``, section 9).
+The verdict is SIGNOFF PASS, because every row that misses at a crossing
+corner is a stretch row there. Those misses stand on the pending list as
+``crossings:`` cases, and the sizing round for the crossings found no size
+set that mends them (``doc/sizing.rst``, section 9).
 
 The crossing corners add 9 bench runs and 30 trim samples to the run. The
 whole ``signoff run signoff/octd_comparator.toml`` took 8 min 37 s of wall

@@ -390,17 +390,175 @@ them.
      - 0.971
      - step_mismatch
 
-At every fs crossing of the table seven steps do not cover the offset,
-which is about the same in millivolts at every corner, so the ranges are
-missed by far. The residual holds at all six, now that it is judged against
-the phase detector's own next step (``doc/comparator.rst``, section 8). The
-other fs crossings were not run with the trim bench. Their steps of 0.55 to
-1.19 mV give seven steps of 3.8 to 8.3 mV, against which a 3 sigma offset of
-about 3 mV leaves every one of them near or under the 6 mV range, so the
-range must be taken as missed at every fs crossing until a run shows
-otherwise. fs_70c_1v05 has since run in ``signoff run`` with 10 samples
-(``doc/comparator.rst``, section 9), where range, range_plus and range_minus
-read 5.03, 4.39 and 4.90 mV at 3 sigma, so it misses them too.
+At every fs crossing of the table seven steps do not cover the offset, which
+is about the same in millivolts at every corner, so the ranges are missed by
+far. The residual holds at all six, now that it is judged against the phase
+detector's own next step (``doc/comparator.rst``, section 8). The range at
+every crossing of small step is given in section 3.1.
+
+3.1 Range at the low-step crossings
+-----------------------------------
+
+The range of a sample is about seven steps less its own offset, so it is
+missed wherever seven steps less three sigma of the offset fall under 6 mV.
+With an offset sigma of up to 1.33 mV that can happen at any crossing whose
+step bench reads under 1.4 mV. The trim bench therefore runs at all 15 such
+crossings with 40 samples (``make crossings-low-step``, the rows
+range_low_step and range_low_step_missed of ``signoff/crossings.toml`` and
+their plus and minus rows). The figures are given in the following table
+(``doc/crossings_trim_low_step.csv``), with the step and residual at their
+worst sample and the ranges at the mean less three sigma. The table was
+written from two ``signoff sim`` runs of the target's command, split by
+corner (the eight non-fs crossings, then the seven fs ones). fs_70c_1v05
+samples 1, 5 and 10 of the fs run read the same range_plus to every printed
+digit as in ``signoff run``, which ran them beside other corners, so a
+sample's figures do not depend on the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step bench (mV)
+     - Worst step (mV)
+     - range (mV)
+     - range_plus (mV)
+     - range_minus (mV)
+     - Residual (steps)
+     - Missed
+   * - tt_0c_0v95
+     - 1.015
+     - 1.200
+     - 4.90
+     - 4.52
+     - 4.68
+     - 0.983
+     - range, range_plus, range_minus
+   * - tt_0c_1v00
+     - 1.281
+     - 1.522
+     - 6.99
+     - 6.49
+     - 6.77
+     - 0.995
+     - none
+   * - tt_70c_0v95
+     - 1.159
+     - 1.290
+     - 5.95
+     - 5.61
+     - 5.79
+     - 0.975
+     - range, range_plus, range_minus
+   * - ss_0c_0v95
+     - 1.222
+     - 1.451
+     - 6.03
+     - 5.58
+     - 5.83
+     - 0.995
+     - range_plus, range_minus
+   * - ss_70c_0v95
+     - 1.246
+     - 1.436
+     - 6.84
+     - 6.40
+     - 6.56
+     - 0.964
+     - none
+   * - ff_0c_0v95
+     - 0.868
+     - 1.038
+     - 3.69
+     - 3.24
+     - 3.44
+     - 0.993
+     - range, range_plus, range_minus
+   * - ff_0c_1v00
+     - 1.102
+     - 1.261
+     - 5.59
+     - 5.17
+     - 5.27
+     - 0.840
+     - range, range_plus, range_minus
+   * - ff_70c_0v95
+     - 1.335
+     - 1.453
+     - 6.94
+     - 6.62
+     - 6.84
+     - 0.919
+     - none
+   * - fs_0c_0v95
+     - 0.441
+     - 0.596
+     - -0.02
+     - -0.55
+     - -0.93
+     - 0.975
+     - range, range_plus, range_minus
+   * - fs_0c_1v00
+     - 0.547
+     - 0.698
+     - 1.01
+     - 0.58
+     - 0.85
+     - 0.996
+     - range, range_plus, range_minus
+   * - fs_0c_1v05
+     - 0.676
+     - 0.810
+     - 1.94
+     - 1.62
+     - 1.86
+     - 0.992
+     - range, range_plus, range_minus
+   * - fs_37c_1v00
+     - 0.745
+     - 0.822
+     - 2.50
+     - 2.16
+     - 2.32
+     - 0.981
+     - range, range_plus, range_minus
+   * - fs_70c_0v95
+     - 0.792
+     - 0.889
+     - 2.83
+     - 2.49
+     - 2.64
+     - 0.993
+     - range, range_plus, range_minus
+   * - fs_70c_1v00
+     - 0.975
+     - 1.081
+     - 4.16
+     - 3.83
+     - 3.97
+     - 0.937
+     - range, range_plus, range_minus
+   * - fs_70c_1v05
+     - 1.186
+     - 1.291
+     - 5.71
+     - 5.38
+     - 5.55
+     - 0.998
+     - range, range_plus, range_minus
+
+Besides every fs crossing, the range rows are missed at tt at 0.95 V at both
+temperatures, at ss and ff at 0 C and 0.95 V, and at ff at 0 C and 1.0 V. At
+each of them one varactor moves the trip point by 0.87 to 1.22 mV in the
+step bench, while range_plus spreads over the samples with a sigma of 0.84
+to 0.99 mV. ff_0c_1v00 reads a mean range_plus of 7.80 mV and a largest step
+of 1.261 mV, and every sample still calibrates to within one step. The cases
+met clear 6 mV by 0.40 to 0.62 mV (tt_0c_1v00, ss_70c_0v95 and ff_70c_0v95),
+and range at ss_0c_0v95 by 0.03 mV. The fs figures replace the 10-sample
+ones of the table above, and fs_0c_1v00, fs_0c_1v05 and fs_70c_1v00, which
+had not been run, miss as well. The trim runs at the fast 0 C crossings
+carry the time-step error of section 4.1. The sizes that were tried against
+these misses are in ``doc/sizing.rst``, section 10, and every case is a
+``crossings:`` row of ``signoff/pending``.
 
 4. Benches at the crossings
 ===========================
@@ -1137,9 +1295,13 @@ table.
      - step_mismatch, 2 mV
      - 3.111 mV at sf_70c_1v05
    * - Small step at fs
-     - fs_0c_0v95, fs_37c_1v00, fs_70c_0v95
+     - every fs crossing
      - range, range_plus and range_minus, 6 mV at 3 sigma
-     - -2.54 mV at fs_0c_0v95
+     - -0.93 mV at fs_0c_0v95
+   * - Small step at low supply and 0 C
+     - tt_0c_0v95, tt_70c_0v95, ss_0c_0v95, ff_0c_0v95, ff_0c_1v00
+     - range_plus and range_minus, and range except at ss_0c_0v95
+     - 3.24 mV at ff_0c_0v95
    * - Off-pfet leakage at fs and ff
      - fs_70c_0v95, fs_70c_1v00, fs_70c_1v05, ff_70c_1v05
      - power, 150 nW
@@ -1155,7 +1317,8 @@ table.
 
 The step, range and power cases stay listed as out of reach after the
 three attempts of the sizing round for the crossings (``doc/sizing.rst``,
-section 9). Three crossings also run in every ``signoff run``, so that CI
+section 9), and the range cases at low supply and 0 C after the three
+attempts of section 10 there. Three crossings also run in every ``signoff run``, so that CI
 holds the figures there (``doc/comparator.rst``, section 9).
 
 8. What the next sizing round must change

@@ -434,3 +434,10 @@ tt, ss and ff, and is covered by the document or run that the row names.
      - Words calibrated at one temperature and supply and then held leave more
        than one step of residual once either moves.
      - Datasheet, section 5, which asks for the search to be run again
+   * - S2
+     - The range was judged from the step alone at the non-fs crossings. The
+       trim bench misses it at tt_0c_0v95, tt_70c_0v95, ss_0c_0v95,
+       ff_0c_0v95 and ff_0c_1v00.
+     - Rows ``range_low_step`` and ``range_low_step_missed`` of
+       ``signoff/crossings.toml`` (``make crossings-low-step``), datasheet
+       section 3

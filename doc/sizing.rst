@@ -905,7 +905,196 @@ pfets hold about 16 nW at fs. No variant brings the power bench at fs and
 70 C under 150 nW, so the power row needs both less leakage and less
 switched capacitance, which sizes of these devices alone do not give.
 
-10. Reproduction
+10. Round for the range at the low-step crossings
+=================================================
+
+The trim bench at the 15 crossings whose step is under 1.4 mV
+(``doc/crossings.rst``, section 3.1) misses the range rows at tt_0c_0v95,
+tt_70c_0v95, ss_0c_0v95, ff_0c_0v95 and ff_0c_1v00, besides every fs
+crossing. At those crossings one varactor moves the trip point by 0.87 to
+1.22 mV, while the own offset keeps a sigma of about 0.9 mV, so seven steps
+less three sigma fall under 6 mV. The step there moves with the pfet's gm/Id
+as at fs (section 9.1), and the largest step of a sample at ff, 70 C sets
+how large the varactor may be. Mending ff_0c_0v95 needs its step 1.46 times
+larger, about 1.27 mV, with the worst ff step at 2 mV or less, so the step
+at ff may be at most about 1.47 times that at ff_0c_0v95, where tuned38
+gives 1.99.
+
+10.1 Exploration
+----------------
+
+Six sets were drawn from tuned38, each changing one lever of that cause:
+the varactor (var44), the switches, whose series drop raises the step at
+ff and 70 C (wide_nswitch, wide_switches, and both with a larger varactor),
+and the starving area, which sets the offset (broad_starving). Each was run
+with the step and power benches at tt, ss and ff and at four cold crossings
+(``python3 -m ligand_timing.build --set NAME --gds build/attempts/NAME/gds
+--spice build/attempts/NAME/netlist``, then ``signoff sim
+signoff/crossings.toml step power -D views=build/attempts/NAME --corner
+tt,ss,ff,ff_0c_0v95,ff_0c_1v00,tt_0c_0v95,tt_0c_1v00``). The steps, the
+power at tt and ff and the ratio of the ff step to the ff_0c_0v95 step are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Change from tuned38
+     - Step tt, ss, ff (mV)
+     - Step ff_0c_0v95, ff_0c_1v00, tt_0c_0v95, tt_0c_1v00 (mV)
+     - Ratio ff over ff_0c_0v95
+     - Power tt, ff (nW)
+   * - tuned38
+     - none
+     - 1.333, 1.475, 1.726
+     - 0.868, 1.102, 1.015, 1.281
+     - 1.99
+     - 83.2, 142.8
+   * - var44
+     - varactor 4.4
+     - 1.501, 1.630, 1.952
+     - 0.985, 1.276, 1.145, 1.457
+     - 1.98
+     - 85.6, 145.6
+   * - wide_nswitch
+     - nfet switches 3 x 1, varactor 4.4
+     - 1.178, 1.394, 1.513
+     - 0.799, 1.026, 0.930, 1.196
+     - 1.89
+     - 101.4, 161.8
+   * - wide_nswitch_var
+     - nfet switches 3 x 1, varactor 5.0
+     - 1.319, 1.524, 1.690
+     - 0.882, 1.118, 1.021, 1.299
+     - 1.92
+     - 104.3, 164.8
+   * - wide_switches
+     - every switch 3 x 1, varactor 5.0
+     - 1.202, 1.389, 1.418
+     - 0.804, 1.074, 0.925, 1.195
+     - 1.76
+     - 116.3, 188.4
+   * - wide_switches_var
+     - every switch 3 x 1, varactor 6.0
+     - 1.356, 1.510, 1.621
+     - 0.893, 1.201, 1.052, 1.370
+     - 1.82
+     - 120.3, 192.6
+   * - broad_starving
+     - M0n 9 x 1, M0p 18 x 1
+     - 1.422, 1.513, 2.173
+     - 0.905, 1.181, 1.026, 1.320
+     - 2.40
+     - 84.2, 142.7
+
+The tuned38 figures are those of ``doc/crossings_benches.csv`` and of the
+sign-off run. The varactor scales every step alike and leaves the ratio at
+1.98. Wider switches lower the ratio to 1.76 at best, but their gates are
+charged every cycle, so the ff power passes the 150 nW row, and a larger
+varactor that restores the steps raises the ratio again. Larger starving
+devices raise the ff step most and the ratio to 2.40. No set comes near
+1.47.
+
+10.2 Attempts
+-------------
+
+Three sets, one for each lever, were run with the trim bench at ff and at
+the cold crossings with 20 samples (``make attempt-low-step SET=NAME``,
+``doc/attempts/NAME_trim_low_step.csv``). The figures are given in the
+following table, with the step and residual at their worst sample and the
+ranges at the mean less three sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Corner
+     - Step (mV)
+     - range, range_plus, range_minus (mV)
+     - Residual (steps)
+     - Missed
+   * - var44
+     - ff
+     - 2.076
+     - 11.41, 11.63, 10.69
+     - 0.916
+     - step_mismatch
+   * - var44
+     - ff_0c_0v95
+     - 1.089
+     - 4.44, 4.60, 3.91
+     - 0.993
+     - range, range_plus, range_minus
+   * - var44
+     - ff_0c_1v00
+     - 1.406
+     - 6.83, 6.65, 6.14
+     - 0.835
+     - none
+   * - var44
+     - tt_0c_0v95
+     - 1.365
+     - 6.04, 6.42, 5.52
+     - 0.957
+     - range_minus
+   * - wide_switches_var
+     - ff
+     - 1.715
+     - 9.26, 8.67, 9.92
+     - 0.968
+     - none
+   * - wide_switches_var
+     - ff_0c_0v95
+     - 1.034
+     - 4.12, 3.48, 4.59
+     - 0.993
+     - range, range_plus, range_minus
+   * - wide_switches_var
+     - ff_0c_1v00
+     - 1.306
+     - 5.88, 5.24, 6.71
+     - 0.916
+     - range, range_plus
+   * - wide_switches_var
+     - tt_0c_0v95
+     - 1.180
+     - 4.84, 4.40, 5.87
+     - 0.881
+     - range, range_plus, range_minus
+   * - broad_starving
+     - ff
+     - 2.324
+     - 12.96, 12.90, 12.25
+     - 0.768
+     - step_mismatch
+   * - broad_starving
+     - ff_0c_0v95
+     - 1.029
+     - 4.04, 3.83, 3.76
+     - 0.894
+     - range, range_plus, range_minus
+   * - broad_starving
+     - ff_0c_1v00
+     - 1.297
+     - 6.12, 5.75, 5.79
+     - 0.941
+     - range_plus, range_minus
+   * - broad_starving
+     - tt_0c_0v95
+     - 1.162
+     - 5.28, 4.97, 5.00
+     - 0.928
+     - range, range_plus, range_minus
+
+No attempt meets the range at ff_0c_0v95 or tt_0c_0v95. var44 mends
+ff_0c_1v00 but misses the step_mismatch row at ff, a signed-off corner.
+wide_switches_var holds the ff step but misses the power row at ff, and
+broad_starving misses the step_mismatch row at ff. tuned38 stays drawn, and
+the range cases stay listed as out of reach on ``signoff/pending``. The
+range at 0.95 V needs the step's dependence on the pfet's gm/Id taken out
+of the stage, which sizes can't do (section 9.4).
+
+11. Reproduction
 ================
 
 ``doc/sizing_results.csv`` and ``doc/sizing_table.rst`` are written by the

@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import sizing
+from . import crossings, sizing
 from .figures import number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,8 @@ PENDING = ROOT / "signoff" / "pending"
 GDS = ROOT / "build" / "gds" / "octd_comparator.gds"
 LEF = ROOT / "lef" / "octd_comparator.lef"
 NETLIST = ROOT / "netlist" / "octd_comparator.spice"
+LOW_STEP_TRIM = ROOT / "doc" / "crossings_trim_low_step.csv"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 def layer_properties():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -35,6 +37,7 @@ CALIBRATION = 4
 TRACE_SAMPLES = (1, 2, 3, 4)
 DELAY_CORNERS = ("tt", "ss", "ff")
 PENDING_KINDS = ("octd_comparator:", "crossings:", "misses:")
+RANGE_ROWS = ("range", "range_plus", "range_minus")
 LABEL_LAYERS = {(68, 5): "met1", (69, 5): "met2"}
 # The bench prints its step to 10 digits, and the steps here are rebuilt
 # from delays printed to 7, so both agree only to about 1e-4.
@@ -385,6 +388,30 @@ def pending_misses(path=PENDING):
             raise DatasheetError(f"{path}: row {key} gives no reason")
         rows.append((key, reason.strip()))
     return rows
+
+
+def range_misses(limit, path=LOW_STEP_TRIM, config=CROSSINGS):
+    """Crossings of the low-step trim table where a range row misses its limit."""
+    try:
+        table = crossings.read_trim(path)
+        corners = crossings.crossing_corners(config)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(str(error)) from None
+    found = []
+    for name, figures in table.items():
+        if name not in corners:
+            raise DatasheetError(f"{path}: {name} is not a crossing of {config}")
+        below = tuple(row for row in RANGE_ROWS if figures[f"{row}_mv"] < limit)
+        listed = tuple(row for row in figures["missed"] if row in RANGE_ROWS)
+        if below != listed:
+            raise DatasheetError(f"{path}: {name} lists {' '.join(listed) or 'no range row'} as missed, "
+                                 f"but its figures miss {' '.join(below) or 'none'}")
+        if below:
+            process, vdd, temp = corners[name]
+            found.append({"corner": name, "process": process, "temp": temp, "vdd": vdd,
+                          "samples": figures["samples"],
+                          **{row: figures[f"{row}_mv"] for row in RANGE_ROWS}})
+    return found
 
 
 def port_order(path=NETLIST):
@@ -791,13 +818,16 @@ def write_datasheet(run, output):
     if missing:
         raise DatasheetError(f"no pin of ports {missing} in {pin_source}")
 
+    missed_ranges = range_misses(specs["range"]["min"])
+
     text = document(run, report, verdict, corners, corner_table, table, specs, delays, steps, gains,
-                    traces, levels, sigma[0], rows, (width, height, area), pins, pin_source, ports)
+                    traces, levels, sigma[0], rows, (width, height, area), pins, pin_source, ports,
+                    missed_ranges)
     (output / "datasheet.rst").write_text("\n".join(text).rstrip() + "\n")
 
 
 def document(run, report, verdict, corners, corner_table, table, specs, delays, steps, gains, traces, levels,
-             sigma_mv, rows, size, pins, pin_source, ports):
+             sigma_mv, rows, size, pins, pin_source, ports, missed_ranges):
     width, height, area = size
     source = f"``{run}`` ({verdict})"
     title = "OCTD comparator datasheet"
@@ -849,6 +879,18 @@ def document(run, report, verdict, corners, corner_table, table, specs, delays, 
     text += list_table(("Corner", "Process", "Temperature (C)", "Supply (V)"),
                        [(corner, corner_table[corner][0], f"{corner_table[corner][1]:g}",
                          f"{corner_table[corner][2]:.2f}") for corner in corners])
+    if missed_ranges:
+        limit = specs["range"]["min"]
+        text += paragraph(
+            f"The range rows (at least {limit:g} mV of correctable offset, mean less three sigma) are missed at "
+            f"the crossings of the operating conditions in the following table, so there the calibration can't "
+            f"correct every offset of {limit:g} mV. The figures come from the trim bench "
+            f"({LOW_STEP_TRIM.relative_to(ROOT)}, make crossings-low-step).")
+        text += list_table(("Crossing", "Process", "Temperature (C)", "Supply (V)", "Samples", "range (mV)",
+                            "range_plus (mV)", "range_minus (mV)"),
+                           [(miss["corner"], miss["process"], f"{miss['temp']:g}", f"{miss['vdd']:.2f}",
+                             miss["samples"]) + tuple(f"{miss[row]:.2f}" for row in RANGE_ROWS)
+                            for miss in missed_ranges])
 
     # electrical characteristics
     text += heading("4. Electrical characteristics")

@@ -72,6 +72,18 @@ SETS = {
                       "switch_nw": 2.0, "switch_nl": 2.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 3.8},
     "long_switch_var": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
                         "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 2.0, "var_w": 4.4},
+    "var44": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+              "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.4},
+    "wide_nswitch": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                     "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 4.4},
+    "wide_switches": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                      "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 3.0, "switch_pl": 1.0, "var_w": 5.0},
+    "wide_switches_var": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                          "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 3.0, "switch_pl": 1.0, "var_w": 6.0},
+    "wide_nswitch_var": {"starve_nw": 6.0, "starve_nl": 1.0, "starve_pw": 12.0, "starve_pl": 1.0,
+                         "switch_nw": 3.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 5.0},
+    "broad_starving": {"starve_nw": 9.0, "starve_nl": 1.0, "starve_pw": 18.0, "starve_pl": 1.0,
+                       "switch_nw": 2.0, "switch_nl": 1.0, "switch_pw": 2.0, "switch_pl": 1.0, "var_w": 3.8},
 }
 
 
