@@ -685,24 +685,20 @@ corner is a stretch row there. Those misses stand on the pending list as
 ``crossings:`` cases, and the sizing round for the crossings found no size
 set that mends them (``doc/sizing.rst``, section 9).
 
-The crossing corners add 9 bench runs and 30 trim samples to the run. The
-whole ``signoff run signoff/octd_comparator.toml`` took 8 min 37 s of wall
-time and 54 min 41 s of CPU (user plus system, ``/usr/bin/time``) on this
-machine's 8 cores, while two other simulations held two cores each for part
-of the time. Pinned to two cores (``taskset -c 0,1``) it took 46 min 50 s of
-wall time and 57 min 42 s of CPU, but another study's simulations shared
-those two cores for about half of the run, so that figure is high. The
-figure of a whole ``.ci/run`` on two cores is given in section 9.1.
+The crossing corners add 9 bench runs, 3 input bench runs and 30 trim
+samples to the run. The time of a whole ``.ci/run`` on two cores is given in
+section 9.1.
 
 9.1 Run time on two cores
 -------------------------
 
-``.ci/run`` on a fresh clone of commit 5e5f4f5 with an empty HOME, pinned to
-two cores (``taskset -c 0,1``) while other simulations ran on the other six,
-took 30 min 52 s of wall time and 58 min 2 s of CPU (user plus system). The
-test suite took 3 min 33 s (631 passed, 5 expected failures), the spec group
-1552 s and the faults 74 s, and the verdict was SIGNOFF OPEN with only the
-two pending rows failing. That run is before the noise bench of section 10.
+``.ci/run`` on a fresh clone of commit 7b80711 with an empty HOME and
+CI=true, pinned to two cores (``taskset -c 0,1``) with no other simulation
+on the machine, took 46 min 54 s of wall time and 88 min 45 s of CPU (user
+plus system, ``/usr/bin/time``). The test suite took 6 min 0 s (742 passed,
+5 expected failures), the spec group 2381 s and the faults 55 s, and the
+verdict was SIGNOFF PASS. The noise bench runs at tt, ss and ff alone in
+that run.
 
 10. Noise
 =========
@@ -916,11 +912,6 @@ wrote, rerun single-threaded with the kit's ``ngbehavior=hsa`` and
 ``ng_nomodcheck`` in ``.spiceinit``, one a core while the machine's other
 cores ran tests. The reruns gave the same jitter as the sign-off run to
 every printed digit. The count of conversions is set by ``levels`` and
-``count`` in the deck, not by a time. With the bench, the whole ``signoff
-run`` took 14 min 29 s of wall time and 81 min 0 s of CPU on six cores
-(``taskset -c 2-7``), against 54 min 41 s of CPU without it (section 9),
-so the six noise runs add about 26 min of CPU, or about 13 min of wall time
-on two cores. ``.ci/run`` on a fresh clone of commit a03e5fd, which adds the
-bench, with an empty HOME and pinned to two cores while other work ran on
-the other six, took 38 min 27 s of wall time and 73 min 17 s of CPU, with
-the verdict SIGNOFF OPEN on the two pending rows alone.
+``count`` in the deck, not by a time. The three noise runs add about 10 min
+of CPU to ``signoff run``, and the whole ``.ci/run`` on two cores is given
+in section 9.1.

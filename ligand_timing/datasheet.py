@@ -23,6 +23,8 @@ LEF = ROOT / "lef" / "octd_comparator.lef"
 NETLIST = ROOT / "netlist" / "octd_comparator.spice"
 LOW_STEP_TRIM = ROOT / "doc" / "crossings_trim_low_step.csv"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
+
+
 def layer_properties():
     root = os.environ.get("PDK_ROOT")
     if not root:
