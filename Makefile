@@ -66,9 +66,9 @@ crossings: build extract
 	$(PYTHON) -m ligand_timing.crossings table --benches $(CROSSINGS)/benches --trim $(CROSSINGS)/trim \
 	  --output doc/crossings_benches.csv --trim-output doc/crossings_trim.csv
 
-# The trim bench with 40 samples at the crossings of the row range_low_step
-# in signoff/crossings.toml.
-LOW_STEP = $$($(PYTHON) -m ligand_timing.crossings corners --row range_low_step)
+# The trim bench with 40 samples at the crossings of the rows range_low_step
+# and range_low_step_missed in signoff/crossings.toml.
+LOW_STEP = $$($(PYTHON) -m ligand_timing.crossings corners --row range_low_step --row range_low_step_missed)
 
 crossings-low-step: build
 	-signoff sim signoff/crossings.toml trim --samples 40 -j $(JOBS) --out $(CROSSINGS)/trim_low_step \

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_crossings.py   Crossing tables and the worst-crossing pick
 # ---------------------------------------------------------------------------
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -528,3 +531,13 @@ def test_the_low_step_rows_split_the_committed_table_by_its_misses():
         assert sorted(met + missed) == sorted(table), row
         assert [name for name in met if row in table[name]["missed"]] == [], row
         assert [name for name in missed if row not in table[name]["missed"]] == [], row
+
+
+def test_the_low_step_target_runs_every_low_step_crossing():
+    line = re.search(r"^LOW_STEP = \$\$\(\$\(PYTHON\) (.*)\)$", (ROOT / "Makefile").read_text(), re.M)
+    assert line, "no LOW_STEP line in the Makefile"
+    printed = subprocess.run([sys.executable, *line.group(1).split()], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip().split(",")
+    table = crossings.read_trim(ROOT / "doc" / "crossings_trim_low_step.csv")
+    assert sorted(printed) == sorted(table)
+    assert len(printed) == 15
